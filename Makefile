@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON  ?= python3
 
-.PHONY: all schematics netlists rm chain test clean
+.PHONY: all schematics netlists rm chain test check clean
 all: schematics netlists rm
 
 # SCHEMATICS FROM DEVICE LISTS
@@ -31,6 +31,16 @@ rm: $(CORNERS:%=build/%/tupref_rm.sp)
 build/%/tupref_rm.sp: tools/rm_netlist.py
 	@mkdir -p build/$*
 	$(PYTHON) tools/rm_netlist.py $* $@
+
+# MAIN JOB AND TESTS
+chain: all
+	signoff sim signoff/tupref.toml chain --corner tt
+
+test: all
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+check: test
+	signoff run signoff/tupref.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,16 @@
+* Tupref core settling after a supply ramp of tramp
+.include $ROOT/design/tupref.sp
+.include $ROOT/benches/trim_inputs.sp
+vsupply vsupply 0 pwl(0 0 {tramp} {vdd})
+rsupply vsupply VDD 1
+vmode mode_src 0 0
+rmode mode_src TRIM_MODE 1k
+xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
+cload VOUT 0 2p
+.save v(xdut.xloop.vref)
+.tran 0.1u {tramp+400u} 0 1u
+.control
+run
+wrdata settle.txt v(xdut.xloop.vref)
+.endc
+.end

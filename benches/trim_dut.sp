@@ -1,0 +1,10 @@
+* Tupref under trim: supply through 1 ohm, trim code and trim mode through 1 kOhm, 2 pF load.
+.include $ROOT/benches/trim_inputs.sp
+.param mode=1
+vsupply vsupply 0 {vdd}
+rsupply vsupply VDD 1
+vmode mode_src 0 {vdig*mode}
+rmode mode_src TRIM_MODE 1k
+xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
+cload VOUT 0 2p
+.nodeset v(xdut.xloop.vref)=1.2

@@ -1,0 +1,29 @@
+* Tupref 1.2 V reference macro
+.subckt tupref VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE
+xloop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE vref vref tupref_loop
+.ends
+
+* The amplifier's output has a port of its own, apart from VREF, so that the stability and filter
+* benches can reach the loop. The macro ties both ports to one net.
+.subckt tupref_loop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE amp_out vref
+
+* BANDGAP LOOP
+xcore VDD VSS vref va vb TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] tupref_core
+xamp VDD VSS va vb amp_out bias_amp tupref_amp
+xstartup VDD VSS vref bias_amp tupref_startup
+
+* BIAS AND FILTER
+xbias VDD VSS vref bias_amp bias_p bias_pc bias_nc tupref_bias
+xfilter VDD VSS vref VOUT TRIM_MODE bias_p bias_pc bias_nc tupref_filter
+
+* ESTIMATED WIRE LOADS
+* Routing between the blocks, about 0.1 fF/um of met1 and met2 over the estimated run lengths.
+cw_vref vref VSS 60f
+cw_va va VSS 20f
+cw_vb vb VSS 20f
+cw_bias_amp bias_amp VSS 30f
+cw_bias_p bias_p VSS 30f
+cw_bias_pc bias_pc VSS 30f
+cw_bias_nc bias_nc VSS 30f
+cw_vout VOUT VSS 20f
+.ends
