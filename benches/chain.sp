@@ -25,15 +25,15 @@ rmode mode_src TRIM_MODE 1k
 xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
 cload VOUT 0 2p
 
-.save v(VOUT) i(vsupply) v(xdut.xloop.vref)
-.tran 1u 20m
-.meas tran vref_trim_v avg v(xdut.xloop.vref) from=400u to=500u
-.meas tran vout_trim_v avg v(VOUT) from=400u to=500u
-.meas tran vout_v avg v(VOUT) from=19m to=20m
-.meas tran idd_avg avg i(vsupply) from=15m to=20m
+.save v(VOUT) i(vsupply) v(xdut.vref)
 .control
-run
-let idd_ua = -idd_avg*1e6
+set num_threads=1
+tran 1u 20m
+meas tran vref_trim_v avg v(xdut.vref) from=400u to=500u
+meas tran vout_trim_v avg v(VOUT) from=400u to=500u
+meas tran vout_v avg v(VOUT) from=19m to=20m
+meas tran idd_avg avg i(vsupply) from=15m to=20m
+let idd_ua = -1e6*idd_avg
 echo "idd_ua = $&idd_ua"
 .endc
 .end

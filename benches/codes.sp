@@ -11,7 +11,7 @@ while $code < 64
   alterparam code = $code
   reset
   op
-  let vref = v(xdut.xloop.vref)
+  let vref = v(xdut.vref)
   if $code > 0
     let step = abs(vref - $previous)
     if step > $largest

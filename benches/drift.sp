@@ -3,6 +3,8 @@
 .include $ROOT/benches/trim_dut.sp
 .include $ROOT/benches/trim_search.cir
 .control
+set wr_vecnames
+set wr_singlescale
 alterparam mode=0
 alterparam code = $kept_code
 reset

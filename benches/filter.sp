@@ -11,11 +11,13 @@ iinject 0 vref dc 0 ac 1
 .nodeset v(vref)=1.2
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 op
 let delta = 1e3*(v(VOUT) - v(vref))
 echo "delta_mv = $&delta"
 ac dec 40 0.1 100k
-let ratio = mag(v(VOUT)/v(vref))
+let ratio = v(VOUT)/v(vref)
 wrdata filter.txt ratio
 .endc
 .end

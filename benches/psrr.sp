@@ -7,13 +7,15 @@ vmode mode_src 0 0
 rmode mode_src TRIM_MODE 1k
 xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
 cload VOUT 0 2p
-.nodeset v(xdut.xloop.vref)=1.2
-.ac dec 20 1 1meg
-.meas ac vout_db find vdb(VOUT) at=1k
+.nodeset v(xdut.vref)=1.2
 .control
 set num_threads=1
-run
+ac dec 20 1 1meg
+meas ac vout_db find vdb(VOUT) at=1k
+meas ac vref_db find vdb(xdut.vref) at=1k
 let psrr = -vout_db
 echo "psrr_db = $&psrr"
+let core = -vref_db
+echo "core_psrr_db = $&core"
 .endc
 .end

@@ -7,10 +7,13 @@ vmode mode_src 0 0
 rmode mode_src TRIM_MODE 1k
 xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
 cload VOUT 0 2p
-.save v(xdut.xloop.vref)
+.save v(xdut.vref)
 .tran 0.1u {tramp+400u} 0 1u
 .control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
 run
-wrdata settle.txt v(xdut.xloop.vref)
+wrdata settle.txt v(xdut.vref)
 .endc
 .end

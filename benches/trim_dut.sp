@@ -7,4 +7,4 @@ vmode mode_src 0 {vdig*mode}
 rmode mode_src TRIM_MODE 1k
 xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
 cload VOUT 0 2p
-.nodeset v(xdut.xloop.vref)=1.2
+.nodeset v(xdut.vref)=1.2
