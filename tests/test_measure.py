@@ -1,0 +1,545 @@
+"""Known-answer tests of tools/measure.py."""
+
+import cmath
+import importlib.util
+import math
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+TOOL = os.path.join(ROOT, "tools", "measure.py")
+DECK = os.path.join(CASES, "known_loop.sp")
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+measure = load("measure", TOOL)
+cases = load("make_cases", os.path.join(CASES, "make_cases.py"))
+
+
+def close(value, expected, relative=0.005):
+    return abs(value - expected) <= relative * abs(expected)
+
+
+def case(name):
+    return measure.read_wrdata(os.path.join(CASES, name))
+
+
+def run_tool(*arguments):
+    return subprocess.run([sys.executable, TOOL, *arguments], capture_output=True,
+                          text=True, timeout=60, cwd=ROOT)
+
+
+def figures(result):
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if not match:
+            raise AssertionError(f"unexpected output line: {line!r}")
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def reorderings(*columns):
+    """The columns reversed, then shuffled twice with fixed seeds."""
+    rows = list(zip(*columns))
+    out = [rows[::-1]]
+    for seed in (1, 2):
+        shuffled = rows[:]
+        random.Random(seed).shuffle(shuffled)
+        out.append(shuffled)
+    return [[list(column) for column in zip(*order)] for order in out]
+
+
+GARBLED_REAL = [
+    ([], []),
+    ([1.0], [1.0]),
+    ([1.0, 2.0, 3.0], [1.0, float("nan"), 1.0]),
+    ([1.0, 2.0, 3.0], [1.0, float("inf"), 1.0]),
+    ([1.0, 2.0, 3.0], [1.0, "abc", 1.0]),
+    ([1.0, 2.0, 2.0], [1.0, 1.1, 1.2]),
+    ([1.0, 2.0, 3.0], [1.0, 1.1]),
+    ([1.0, None, 3.0], [1.0, 1.1, 1.2]),
+]
+
+
+# BOX DRIFT
+
+class BoxDriftTest(unittest.TestCase):
+
+    def setUp(self):
+        _, self.temps, vectors = case("measure_drift.txt")
+        self.values = vectors[0][1]
+        self.known = cases.drift_known()
+
+    def test_known_answer(self):
+        self.assertTrue(close(measure.box_drift_ppm(self.temps, self.values), self.known))
+
+    def test_any_order(self):
+        known = measure.box_drift_ppm(self.temps, self.values)
+        for temps, values in reorderings(self.temps, self.values):
+            self.assertAlmostEqual(measure.box_drift_ppm(temps, values), known, delta=1e-12 * known)
+
+    def test_double_curvature_is_caught(self):
+        doubled = [2 * value - cases.DRIFT_PEAK_V for value in self.values]
+        self.assertFalse(close(measure.box_drift_ppm(self.temps, doubled), self.known))
+
+    def test_nominal_is_output_at_27c(self):
+        vnom = cases.drift_value(27.0)
+        self.assertTrue(close(measure.box_drift_ppm(self.temps, self.values, vnom=vnom), self.known))
+        self.assertFalse(close(measure.box_drift_ppm(self.temps, self.values, vnom=vnom / 2), self.known))
+
+    def test_nominal_interpolated_between_points(self):
+        temps = [-40.0, 20.0, 30.0, 105.0]
+        values = [1.0, 1.1, 1.2, 1.0]
+        expected = 0.2 / (1.17 * 145) * 1e6
+        self.assertAlmostEqual(measure.box_drift_ppm(temps, values), expected, delta=1e-9)
+
+    def test_inverted_curve_stays_positive(self):
+        vnom = cases.drift_value(27.0)
+        inverted = [2 * vnom - value for value in self.values]
+        self.assertTrue(close(measure.box_drift_ppm(self.temps, inverted), self.known))
+
+    def test_extreme_at_either_end(self):
+        mirrored = [cases.DRIFT_TEMPS[0] + cases.DRIFT_TEMPS[-1] - t for t in self.temps]
+        vnom = cases.drift_value(27.0)
+        for temps in (self.temps, mirrored):
+            for order in reorderings(temps, self.values):
+                self.assertTrue(close(measure.box_drift_ppm(*order, vnom=vnom), self.known))
+
+    def test_span(self):
+        self.assertTrue(close(
+            measure.box_drift_ppm(self.temps, self.values, span_c=(-40, 105)), self.known))
+        spread = cases.DRIFT_CURVATURE * (100 - cases.DRIFT_PEAK_C) ** 2
+        expected = spread / (cases.drift_value(27.0) * 100) * 1e6
+        self.assertTrue(close(
+            measure.box_drift_ppm(self.temps, self.values, span_c=(0, 100)), expected))
+        for span in ((-45, 105), (-40, 110), (-40, 102), (105, -40)):
+            with self.assertRaises(ValueError):
+                measure.box_drift_ppm(self.temps, self.values, span_c=span)
+
+    def test_garbled(self):
+        for temps, values in GARBLED_REAL:
+            with self.assertRaises(ValueError):
+                measure.box_drift_ppm(temps, values)
+        for keywords in ({"vnom": 0.0}, {"vnom": -1.2}, {"vnom": float("nan")}, {"tnom_c": 200.0}):
+            with self.assertRaises(ValueError):
+                measure.box_drift_ppm(self.temps, self.values, **keywords)
+
+
+# INTEGRATED NOISE
+
+class NoiseTest(unittest.TestCase):
+
+    def setUp(self):
+        _, self.freqs, vectors = case("measure_noise.txt")
+        self.density = vectors[0][1]
+
+    def test_known_answer(self):
+        for band in ((10, 1e5), (15, 7e4), (1, 1e6), (10.5, 11.5)):
+            self.assertTrue(close(measure.integrated_noise(self.freqs, self.density, *band),
+                                  cases.noise_known(*band)), band)
+
+    def test_white_and_flicker_exact(self):
+        freqs = [1, 10, 100, 1000]
+        white = measure.integrated_noise(freqs, [3e-8] * 4, 2, 500)
+        self.assertAlmostEqual(white, 3e-8 * math.sqrt(498), delta=1e-15)
+        flicker = measure.integrated_noise(freqs, [1e-6 / math.sqrt(f) for f in freqs], 2, 500)
+        self.assertAlmostEqual(flicker, 1e-6 * math.sqrt(math.log(250)), delta=1e-15)
+
+    def test_any_order(self):
+        known = measure.integrated_noise(self.freqs, self.density, 10, 1e5)
+        for freqs, density in reorderings(self.freqs, self.density):
+            self.assertAlmostEqual(measure.integrated_noise(freqs, density, 10, 1e5), known, delta=1e-12 * known)
+
+    def test_double_density_is_caught(self):
+        doubled = [2 * value for value in self.density]
+        self.assertFalse(close(measure.integrated_noise(self.freqs, doubled, 10, 1e5),
+                               cases.noise_known(10, 1e5)))
+
+    def test_band_edges(self):
+        for band in ((1e5, 10), (10, 10), (0.5, 1e5), (10, 2e6), (-10, 1e5)):
+            with self.assertRaises(ValueError):
+                measure.integrated_noise(self.freqs, self.density, *band)
+
+    def test_garbled(self):
+        for freqs, density in GARBLED_REAL:
+            with self.assertRaises(ValueError):
+                measure.integrated_noise(freqs, density, 1, 2)
+        for freqs, density in (([0, 1, 2], [1, 1, 1]), ([1, 2, 3], [1, -1, 1])):
+            with self.assertRaises(ValueError):
+                measure.integrated_noise(freqs, density, 1, 2)
+
+
+# -3 DB FREQUENCY
+
+class F3dbTest(unittest.TestCase):
+
+    def setUp(self):
+        _, self.freqs, vectors = case("measure_f3db.txt")
+        self.magnitude = [abs(value) for value in vectors[0][1]]
+
+    def test_known_answer(self):
+        self.assertTrue(close(measure.f3db_hz(self.freqs, self.magnitude), cases.f3db_known()))
+
+    def test_any_order(self):
+        known = measure.f3db_hz(self.freqs, self.magnitude)
+        for freqs, magnitude in reorderings(self.freqs, self.magnitude):
+            self.assertAlmostEqual(measure.f3db_hz(freqs, magnitude), known, delta=1e-9 * known)
+
+    def test_double_corner_is_caught(self):
+        shifted = [abs(1 / (1 + 1j * f / (2 * cases.F3DB_CORNER))) for f in self.freqs]
+        self.assertFalse(close(measure.f3db_hz(self.freqs, shifted), cases.f3db_known()))
+
+    def test_falling_edge_after_peak(self):
+        quality = 2.0
+        corner = 100.0
+        freqs = [10 ** (step / 100) for step in range(401)]
+        magnitude = [abs(1 / (1 - (f / corner) ** 2 + 1j * f / (quality * corner))) for f in freqs]
+        stretch = 2 - 1 / quality ** 2
+        minus = corner * math.sqrt((stretch + math.sqrt(stretch ** 2 + 4)) / 2)
+        plus = corner * math.sqrt((stretch - math.sqrt(stretch ** 2 - 4 * (1 - 1 / 2))) / 2)
+        found = measure.f3db_hz(freqs, magnitude)
+        self.assertTrue(close(found, minus))
+        self.assertFalse(close(found, plus))
+
+    def test_first_crossing_in_both_orders(self):
+        freqs = [1.0, 10.0, 100.0, 1000.0, 10000.0]
+        for magnitude, expected in (([1.0, 1.0, 0.5, 1.0, 0.5], 10 * math.sqrt(10)),
+                                    ([1.0, 0.5, 1.0, 0.25, 0.25], math.sqrt(10))):
+            for order in reorderings(freqs, magnitude):
+                self.assertAlmostEqual(measure.f3db_hz(*order), expected, delta=1e-9 * expected)
+
+    def test_never_falls(self):
+        with self.assertRaises(ValueError):
+            measure.f3db_hz([1, 10, 100], [1.0, 0.9, 0.75])
+
+    def test_garbled(self):
+        for freqs, magnitude in GARBLED_REAL:
+            with self.assertRaises(ValueError):
+                measure.f3db_hz(freqs, magnitude)
+        for freqs, magnitude in (([1, 10, 100], [1.0, 0.0, 0.1]), ([1, 10, 100], [-1.0, -0.1, -0.01]),
+                                 ([0, 10, 100], [1.0, 0.5, 0.1])):
+            with self.assertRaises(ValueError):
+                measure.f3db_hz(freqs, magnitude)
+
+
+# LOOP GAIN
+
+class SettleTest(unittest.TestCase):
+    TAU = 10e-6
+
+    def rising(self, count=4001, stop=40):
+        times = [self.TAU * stop * index / (count - 1) for index in range(count)]
+        return times, [1.2 * (1 - math.exp(-time / self.TAU)) for time in times]
+
+    def test_known_answer(self):
+        # exp(-t/tau) falls to 1 % at t = tau*ln(100); the final value is 1.2 within 1e-17.
+        times, values = self.rising()
+        expected = self.TAU * math.log(100.0)
+        self.assertAlmostEqual(measure.settle_time(times, values, 0.0, 0.01) / expected, 1.0, delta=1e-3)
+
+    def test_from_t0(self):
+        times, values = self.rising()
+        expected = self.TAU * math.log(100.0) - 20e-6
+        self.assertAlmostEqual(measure.settle_time(times, values, 20e-6, 0.01) / expected, 1.0, delta=2e-3)
+
+    def test_any_order(self):
+        times, values = self.rising()
+        forward = measure.settle_time(times, values, 0.0, 0.01)
+        self.assertEqual(measure.settle_time(times[::-1], values[::-1], 0.0, 0.01), forward)
+        pairs = list(zip(times, values))
+        random.Random(7).shuffle(pairs)
+        self.assertEqual(measure.settle_time([p[0] for p in pairs], [p[1] for p in pairs], 0.0, 0.01), forward)
+
+    def test_double_time_constant_is_caught(self):
+        times, values = self.rising()
+        slow = [1.2 * (1 - math.exp(-time / (2 * self.TAU))) for time in times]
+        self.assertGreater(measure.settle_time(times, slow, 0.0, 0.01),
+                           1.5 * measure.settle_time(times, values, 0.0, 0.01))
+
+    def test_last_exit_not_first_entry(self):
+        # A ringing step enters the 1 % band after about 0.5 us but leaves it again until the
+        # envelope exp(-t/tau) falls below 1 %, at tau*ln(100) when the cosine peaks there.
+        count, stop = 20001, 40 * self.TAU
+        times = [stop * index / (count - 1) for index in range(count)]
+        period = self.TAU / 4
+        values = [1.0 - math.exp(-time / self.TAU) * math.cos(2 * math.pi * time / period) for time in times]
+        result = measure.settle_time(times, values, 0.0, 0.01)
+        self.assertGreater(result, self.TAU * math.log(100.0) - period)
+        self.assertLessEqual(result, self.TAU * math.log(100.0))
+
+    def test_falling_waveform(self):
+        times, values = self.rising()
+        falling = [2.4 - value for value in values]
+        # Final 1.2 again, so the band and the answer are those of the rising case.
+        self.assertAlmostEqual(measure.settle_time(times, falling, 0.0, 0.01),
+                               measure.settle_time(times, values, 0.0, 0.01), delta=1e-9)
+
+    def test_settled_before_t0(self):
+        times, values = self.rising()
+        self.assertEqual(measure.settle_time(times, values, 100e-6, 0.01), 0.0)
+
+    def test_garbled(self):
+        times, values = self.rising(count=11)
+        for bad in ([], [0.0], values[:-1], values[:5] + [float("nan")] + values[6:], ["x"] * 11):
+            with self.assertRaises(ValueError):
+                measure.settle_time(times, bad, 0.0, 0.01)
+        with self.assertRaises(ValueError):
+            measure.settle_time(times, values, -1.0, 0.01)
+        with self.assertRaises(ValueError):
+            measure.settle_time(times, values, 0.0, 0.0)
+        with self.assertRaises(ValueError):
+            measure.settle_time(times, [0.0] * 11, 0.0, 0.01)
+        with self.assertRaises(ValueError):
+            measure.settle_time([0.0] * 11, values, 0.0, 0.01)
+
+
+class LoopGainTest(unittest.TestCase):
+
+    def setUp(self):
+        _, self.freqs, vectors = case("measure_loop.txt")
+        self.runs = [values for _, values in vectors]
+        self.unity_hz, self.margin = cases.loop_known(cases.LOOP)
+
+    def test_formula_gives_return_ratio(self):
+        for freq in (1.0, 1e3, 1e5, 1e7):
+            forward, y_return, y_forward = cases.loop_parts(cases.LOOP, freq)
+            runs = cases.loop_runs(cases.LOOP, freq)
+            loop = measure.tian_loop_gain(*([value] for value in runs))[0]
+            expected = forward / (y_return + y_forward)
+            self.assertLess(abs(loop - expected), 1e-9 * abs(expected))
+
+    def test_known_margin(self):
+        crossings = measure.unity_crossings(self.freqs, measure.tian_loop_gain(*self.runs))
+        self.assertEqual(len(crossings), 1)
+        frequency, margin = crossings[0]
+        self.assertAlmostEqual(margin, self.margin, delta=0.2)
+        self.assertTrue(close(frequency, self.unity_hz))
+
+    def test_any_order(self):
+        loop = measure.tian_loop_gain(*self.runs)
+        known = measure.phase_margin_deg(self.freqs, loop)
+        for freqs, gains in reorderings(self.freqs, loop):
+            self.assertAlmostEqual(measure.phase_margin_deg(freqs, gains), known, delta=1e-9)
+
+    def test_double_gain_is_caught(self):
+        params = dict(cases.LOOP, gm1=2 * cases.LOOP["gm1"])
+        runs = zip(*(cases.loop_runs(params, f) for f in self.freqs))
+        margin = measure.phase_margin_deg(self.freqs, measure.tian_loop_gain(*runs))
+        self.assertGreater(abs(margin - self.margin), 1.0)
+
+    def test_swapped_sign_is_refused(self):
+        loop = [-value for value in measure.tian_loop_gain(*self.runs)]
+        with self.assertRaises(ValueError):
+            measure.phase_margin_deg(self.freqs, loop)
+
+    def test_swapped_probe_sides_are_caught(self):
+        v_return, v_forward, i_return, i_forward = self.runs
+        try:
+            margin = measure.phase_margin_deg(
+                self.freqs, measure.tian_loop_gain(v_forward, v_return, i_forward, i_return))
+        except ValueError:
+            return
+        self.assertGreater(abs(margin - self.margin), 5.0)
+
+    def test_single_injection_misses_at_high_impedance_node(self):
+        v_return, v_forward, i_return, i_forward = self.runs
+        voltage_only = [-r / f for r, f in zip(v_return, v_forward)]
+        self.assertGreater(abs(measure.phase_margin_deg(self.freqs, voltage_only) - self.margin), 10.0)
+
+    def test_worst_crossing_in_both_orders(self):
+        freqs = [1.0, 10.0, 100.0, 1000.0, 10000.0]
+        gains = [10.0, 0.5, 2.0, 0.5, 0.1]
+        fraction = math.log(0.1) / math.log(0.05)
+        for phases, expected in (([0, -100, -120, -150, -160], 45.0),
+                                 ([0, -170, -60, -60, -60], 180 - 170 * fraction)):
+            loop = [g * cmath.exp(1j * math.radians(p)) for g, p in zip(gains, phases)]
+            for order in reorderings(freqs, loop):
+                self.assertAlmostEqual(measure.phase_margin_deg(*order), expected, delta=1e-9)
+
+    def test_resonance_past_crossover(self):
+        _, freqs, vectors = case("measure_loop_resonant.txt")
+        loop = measure.tian_loop_gain(*(values for _, values in vectors))
+        exact = [cases.resonant_loop(f) for f in freqs]
+        errors = [abs(a - b) / abs(b) for a, b in zip(loop, exact) if 0.1 < abs(b) < 10]
+        self.assertLess(max(errors), 1e-5)
+        crossings = measure.unity_crossings(freqs, loop)
+        self.assertEqual(len(crossings), 3)
+        self.assertAlmostEqual(crossings[0][1], 90.0, delta=1.0)
+        self.assertEqual(measure.phase_margin_deg(freqs, loop), min(m for _, m in crossings))
+        self.assertLess(measure.phase_margin_deg(freqs, loop), crossings[0][1] - 45)
+
+    def test_phase_followed_past_180(self):
+        freqs = [1.0, 10.0, 100.0, 1000.0]
+        gains = [100.0, 10.0, 1.0, 0.01]
+        phases = [-10, -120, -190, -250]
+        loop = [g * cmath.exp(1j * math.radians(p)) for g, p in zip(gains, phases)]
+        self.assertAlmostEqual(measure.phase_margin_deg(freqs, loop), -10.0, delta=1e-9)
+
+    def test_no_crossing(self):
+        for gains in ([10.0, 5.0, 2.0], [0.5, 0.2, 0.1], [0.5, 2.0, 0.5]):
+            with self.assertRaises(ValueError):
+                measure.phase_margin_deg([1, 10, 100], gains)
+
+    def test_garbled(self):
+        good = [complex(value) for value in (1, 1, 1)]
+        for runs in (([], [], [], []), (good, good, good, good[:2]),
+                     (good, [0j, 1, 1], good, good), (good, good, good, [1, complex("nan"), 1]),
+                     (good, good, good, [1, "x", 1])):
+            with self.assertRaises(ValueError):
+                measure.tian_loop_gain(*runs)
+        for freqs, gains in GARBLED_REAL:
+            with self.assertRaises(ValueError):
+                measure.phase_margin_deg(freqs, gains)
+
+
+# NGSPICE DECK OF THE LOOP
+
+class KnownLoopDeckTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp(prefix="known_loop_")
+        params = {}
+        with open(DECK, encoding="ascii") as handle:
+            for line in handle:
+                if line.lower().startswith(".param"):
+                    for item in line.split()[1:]:
+                        name, value = item.split("=")
+                        params[name] = float(value)
+        cls.unity_hz, cls.margin = cases.loop_known(params)
+        cls.error = None
+        try:
+            cls.result = subprocess.run(["ngspice", "-b", DECK], cwd=cls.folder,
+                                        capture_output=True, text=True, timeout=120)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            cls.error = f"ngspice did not run: {error}"
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def output(self, name):
+        if self.error:
+            self.fail(self.error)
+        self.assertEqual(self.result.returncode, 0, self.result.stderr)
+        return os.path.join(self.folder, name)
+
+    def test_tian_probe_gives_analytic_margin(self):
+        result = run_tool("pm", self.output("known_loop.txt"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result)
+        self.assertAlmostEqual(values["pm_deg"], self.margin, delta=1.0)
+        self.assertTrue(close(values["unity_hz"], self.unity_hz, 0.01))
+
+    def test_voltage_injection_misses(self):
+        _, freqs, vectors = measure.read_wrdata(self.output("known_loop.txt"))
+        v_return, v_forward = vectors[0][1], vectors[1][1]
+        voltage_only = [-r / f for r, f in zip(v_return, v_forward)]
+        self.assertGreater(abs(measure.phase_margin_deg(freqs, voltage_only) - self.margin), 20.0)
+
+    def test_inductor_break_misses(self):
+        _, freqs, vectors = measure.read_wrdata(self.output("known_loop_break.txt"))
+        broken = [-r / f for r, f in zip(vectors[0][1], vectors[1][1])]
+        self.assertGreater(abs(measure.phase_margin_deg(freqs, broken) - self.margin), 20.0)
+
+
+# COMMAND LINE
+
+class CommandLineTest(unittest.TestCase):
+
+    def check(self, arguments, name, expected, relative=0.005):
+        result = run_tool(*arguments)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result)
+        self.assertTrue(close(values[name], expected, relative), (values, expected))
+
+    def refused(self, *arguments):
+        result = run_tool(*arguments)
+        self.assertNotEqual(result.returncode, 0, result.stdout)
+        self.assertEqual(result.stdout, "")
+        self.assertTrue(result.stderr.strip())
+        return result.stderr
+
+    def test_good_cases(self):
+        path = os.path.join(CASES, "{}").format
+        self.check(["drift", path("measure_drift.txt")], "drift_ppm_per_c", cases.drift_known())
+        self.check(["drift", path("measure_drift.txt"), "--span", "-40", "105"],
+                   "drift_ppm_per_c", cases.drift_known())
+        self.check(["drift", path("measure_drift_plain.txt"), "--vector", "v(vout)"],
+                   "drift_ppm_per_c", cases.drift_known())
+        self.check(["noise", path("measure_noise.txt"), "10", "100e3"],
+                   "noise_vrms", cases.noise_known(10, 1e5))
+        self.check(["f3db", path("measure_f3db.txt")], "f3db_hz", cases.f3db_known())
+        self.check(["pm", path("measure_loop.txt")], "pm_deg", cases.loop_known(cases.LOOP)[1], 0.01)
+        _, freqs, vectors = case("measure_loop_resonant.txt")
+        frequency, margin = measure.worst_crossing(
+            freqs, measure.tian_loop_gain(*(values for _, values in vectors)))
+        self.check(["pm", path("measure_loop_resonant.txt")], "pm_deg", margin, 1e-6)
+        self.check(["pm", path("measure_loop_resonant.txt")], "unity_hz", frequency, 1e-6)
+
+    def test_bad_files(self):
+        names = ["measure_bad_empty.txt", "measure_bad_single.txt", "measure_bad_noheader.txt",
+                 "measure_bad_text.txt", "measure_bad_nan.txt", "measure_bad_columns.txt",
+                 "measure_bad_repeat.txt", "measure_bad_spaces.txt", "measure_missing.txt"]
+        for name in names:
+            path = os.path.join(CASES, name)
+            for arguments in (["noise", path, "1", "1.2"], ["f3db", path], ["pm", path],
+                              ["drift", path]):
+                with self.subTest(name=name, command=arguments[0]):
+                    self.refused(*arguments)
+
+    def test_empty_file(self):
+        with tempfile.NamedTemporaryFile(suffix=".txt") as handle:
+            self.refused("noise", handle.name, "1", "2")
+
+    def test_wrong_use(self):
+        path = os.path.join(CASES, "{}").format
+        self.refused("drift", path("measure_drift_plain.txt"))
+        self.refused("drift", path("measure_drift_plain.txt"), "--vector", "v(none)")
+        self.refused("drift", path("measure_drift.txt"), "--span", "-40", "125")
+        self.refused("drift", path("measure_noise.txt"))
+        self.refused("noise", path("measure_drift.txt"), "10", "100")
+        self.refused("noise", path("measure_noise.txt"), "10", "1e7")
+        self.refused("noise", path("measure_noise.txt"), "10", "ten")
+        self.refused("noise", path("measure_f3db.txt"), "1", "10")
+        self.refused("pm", path("measure_f3db.txt"))
+        self.refused("pm", path("measure_noise.txt"))
+        self.refused("f3db", path("measure_noise.txt"))
+        self.refused("volume", path("measure_noise.txt"))
+
+
+# CASE FILES
+
+class CaseFilesTest(unittest.TestCase):
+
+    def test_cases_match_generator(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cases.main(folder)
+            written = sorted(os.listdir(folder))
+            stored = sorted(name for name in os.listdir(CASES)
+                            if name.startswith("measure_") and name.endswith(".txt"))
+            self.assertEqual(written, stored)
+            for name in written:
+                with open(os.path.join(folder, name), encoding="ascii") as fresh, \
+                        open(os.path.join(CASES, name), encoding="ascii") as kept:
+                    text = kept.read()
+                    self.assertTrue(fresh.read() == text, f"{name} differs from what make_cases.py writes")
+                    self.assertTrue(text.startswith(cases.BANNER), name)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,527 @@
+#!/usr/bin/env python3
+"""Box drift, integrated noise, -3 dB frequency and phase margin from ngspice wrdata files."""
+
+import argparse
+import cmath
+import math
+import sys
+
+HELP = """\
+Every FILE is written by ngspice's wrdata after `set wr_vecnames`, with or
+without `set wr_singlescale`. The first line names the columns. The scale
+comes first (temp-sweep, frequency) and, without wr_singlescale, again
+before each vector. A complex vector takes two columns of the same name
+(real, then imaginary part), a real vector one. Vector names must not
+contain spaces (write `v(a)-v(b)`, or assign the expression with let), and
+two vectors must not share a name. Lines starting with # before the names
+are comments.
+
+  drift FILE   one real vector against temperature (`dc temp ...` then
+               `wrdata FILE v(out)`). Prints drift_ppm_per_c.
+  noise FILE F_LOW F_HIGH
+               one real vector of noise density in V/sqrt(Hz) against
+               frequency (`noise ...`, then `setplot previous` to leave the
+               integrated-noise plot for the spectrum, then
+               `wrdata FILE onoise_spectrum`). Prints noise_vrms.
+  f3db FILE    one complex vector against frequency, the transfer function
+               (`ac ...` with the input at AC 1, then `wrdata FILE v(out)`).
+               Prints f3db_hz.
+  pm FILE      exactly four complex vectors against frequency, in this
+               order: from the voltage-injection run the voltage on the
+               return side and on the forward side of the series probe
+               source, then from the current-injection run the current
+               from the injection node into the return side and into the
+               forward side. Prints pm_deg and unity_hz (worst crossing).
+
+With several vectors in the file, --vector picks one (drift, noise, f3db).
+Any bad input exits with status 1 and a message and prints no figure.
+"""
+
+
+# INPUT CHECKS
+
+def _real_list(name, values):
+    try:
+        items = list(values)
+    except TypeError:
+        raise ValueError(f"{name} is not a sequence") from None
+    out = []
+    for index, value in enumerate(items):
+        if isinstance(value, (bool, str, bytes, complex)):
+            raise ValueError(f"{name}[{index}] is not a real number: {value!r}")
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"{name}[{index}] is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"{name}[{index}] is not finite: {number}")
+        out.append(number)
+    return out
+
+
+def _complex_list(name, values):
+    try:
+        items = list(values)
+    except TypeError:
+        raise ValueError(f"{name} is not a sequence") from None
+    out = []
+    for index, value in enumerate(items):
+        if isinstance(value, (bool, str, bytes)):
+            raise ValueError(f"{name}[{index}] is not a number: {value!r}")
+        try:
+            number = complex(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"{name}[{index}] is not a number: {value!r}") from None
+        if not (math.isfinite(number.real) and math.isfinite(number.imag)):
+            raise ValueError(f"{name}[{index}] is not finite: {number}")
+        out.append(number)
+    return out
+
+
+def _real(name, value):
+    return _real_list(name, [value])[0]
+
+
+def _sorted_curve(x_name, x, y_name, y, minimum=2):
+    """Sort (x, y) by x after checking lengths, count and distinct abscissae."""
+    if len(x) != len(y):
+        raise ValueError(f"{x_name} has {len(x)} points but {y_name} has {len(y)}")
+    if len(x) < minimum:
+        raise ValueError(f"need at least {minimum} points, got {len(x)}")
+    pairs = sorted(zip(x, y), key=lambda pair: pair[0])
+    for (left, _), (right, _) in zip(pairs, pairs[1:]):
+        if left == right:
+            raise ValueError(f"{x_name} repeats the value {left}")
+    return [pair[0] for pair in pairs], [pair[1] for pair in pairs]
+
+
+def _positive(name, values):
+    for value in values:
+        if value <= 0:
+            raise ValueError(f"{name} must be positive, found {value}")
+
+
+# BOX DRIFT
+
+def box_drift_ppm(temps_c, values, vnom=None, tnom_c=27.0, span_c=None):
+    """Box-method drift in ppm/C.
+
+    drift = (max(v) - min(v)) / (vnom * (Tmax - Tmin)) * 1e6, taken over the
+    sampled points. Tmin and Tmax are the ends of the sweep, or span_c =
+    (Tmin, Tmax) when given, in which case the sweep must have points at
+    both ends (within 1 mC) and points outside are dropped. vnom is the
+    output at tnom_c (27 C), interpolated linearly between the two nearest
+    points when no point sits exactly there, unless given explicitly.
+    """
+    temps = _real_list("temps_c", temps_c)
+    volts = _real_list("values", values)
+    temps, volts = _sorted_curve("temps_c", temps, "values", volts)
+
+    if span_c is not None:
+        try:
+            low, high = (_real("span_c", bound) for bound in span_c)
+        except TypeError:
+            raise ValueError("span_c must be a pair (Tmin, Tmax)") from None
+        if not low < high:
+            raise ValueError(f"span_c ({low}, {high}) is empty")
+        tolerance = 1e-3
+        if temps[0] > low + tolerance or temps[-1] < high - tolerance:
+            raise ValueError(
+                f"sweep {temps[0]}..{temps[-1]} C does not cover {low}..{high} C")
+        if (min(abs(t - low) for t in temps) > tolerance
+                or min(abs(t - high) for t in temps) > tolerance):
+            raise ValueError(f"sweep has no point at {low} C or at {high} C")
+        kept = [(t, v) for t, v in zip(temps, volts)
+                if low - tolerance <= t <= high + tolerance]
+        temps = [t for t, _ in kept]
+        volts = [v for _, v in kept]
+        width = high - low
+    else:
+        width = temps[-1] - temps[0]
+
+    if vnom is None:
+        tnom = _real("tnom_c", tnom_c)
+        vnom = _interpolate(temps, volts, tnom, "tnom_c")
+    else:
+        vnom = _real("vnom", vnom)
+    if vnom <= 0:
+        raise ValueError(f"nominal output must be positive, got {vnom}")
+    return (max(volts) - min(volts)) / (vnom * width) * 1e6
+
+
+def _interpolate(x, y, at, name):
+    if not x[0] <= at <= x[-1]:
+        raise ValueError(f"{name} = {at} lies outside {x[0]}..{x[-1]}")
+    for index in range(1, len(x)):
+        if at <= x[index]:
+            fraction = (at - x[index - 1]) / (x[index] - x[index - 1])
+            return y[index - 1] + fraction * (y[index] - y[index - 1])
+    return y[-1]
+
+
+# INTEGRATED NOISE
+
+def integrated_noise(freqs_hz, density_v_per_rthz, f_low, f_high):
+    """RMS noise in V over f_low..f_high from a density in V/sqrt(Hz).
+
+    The power density S = density^2 is taken as a power law between
+    neighbouring points (straight in log-log, as for a log-spaced .noise
+    sweep, so white and 1/f stretches integrate exactly) and integrated in
+    closed form. A segment with a zero end falls back to a straight line
+    in frequency. The band ends are interpolated the same way. The sweep
+    must cover the band (ends may miss by 1 ppm, from printed rounding).
+    """
+    freqs = _real_list("freqs_hz", freqs_hz)
+    density = _real_list("density", density_v_per_rthz)
+    freqs, density = _sorted_curve("freqs_hz", freqs, "density", density)
+    _positive("freqs_hz", freqs)
+    for value in density:
+        if value < 0:
+            raise ValueError(f"noise density must not be negative, found {value}")
+    low = _real("f_low", f_low)
+    high = _real("f_high", f_high)
+    if not 0 < low < high:
+        raise ValueError(f"band {low}..{high} Hz is empty or not positive")
+
+    slack = 1e-6
+    if low < freqs[0] * (1 - slack) or high > freqs[-1] * (1 + slack):
+        raise ValueError(
+            f"sweep {freqs[0]}..{freqs[-1]} Hz does not cover {low}..{high} Hz")
+    low = max(low, freqs[0])
+    high = min(high, freqs[-1])
+
+    power = [value * value for value in density]
+    total = 0.0
+    for index in range(1, len(freqs)):
+        f1, f2 = freqs[index - 1], freqs[index]
+        start, stop = max(f1, low), min(f2, high)
+        if stop <= start:
+            continue
+        total += _segment_integral(f1, power[index - 1], f2, power[index], start, stop)
+    return math.sqrt(total)
+
+
+def _segment_integral(f1, s1, f2, s2, start, stop):
+    if s1 == 0 or s2 == 0:
+        slope = (s2 - s1) / (f2 - f1)
+        return (stop - start) * (s1 + slope * ((start + stop) / 2 - f1))
+    exponent = math.log(s2 / s1) / math.log(f2 / f1)
+    s_start = s1 * (start / f1) ** exponent
+    span = math.log(stop / start)
+    rise = (exponent + 1) * span
+    factor = span if abs(rise) < 1e-12 else math.expm1(rise) / (exponent + 1)
+    return s_start * start * factor
+
+
+# -3 DB FREQUENCY
+
+def f3db_hz(freqs_hz, magnitude):
+    """Lowest frequency where |H| is 3.0103 dB (a factor sqrt(2)) below |H| at
+    the lowest frequency of the sweep, interpolated in log-log between the
+    two points around the crossing. Points are sorted by frequency first.
+    """
+    freqs = _real_list("freqs_hz", freqs_hz)
+    gains = _real_list("magnitude", magnitude)
+    freqs, gains = _sorted_curve("freqs_hz", freqs, "magnitude", gains)
+    _positive("freqs_hz", freqs)
+    _positive("magnitude", gains)
+    target = gains[0] / math.sqrt(2.0)
+    for index in range(1, len(freqs)):
+        if gains[index] <= target:
+            return _log_crossing(freqs[index - 1], gains[index - 1],
+                                 freqs[index], gains[index], target)
+    raise ValueError(
+        f"|H| never falls 3 dB below {gains[0]:.6g} up to {freqs[-1]:.6g} Hz")
+
+
+def _log_crossing(f1, g1, f2, g2, target):
+    fraction = math.log(target / g1) / math.log(g2 / g1)
+    return math.exp(math.log(f1) + fraction * math.log(f2 / f1))
+
+
+# SETTLING
+
+def settle_time(times_s, values, t0_s, tolerance):
+    """Time from t0 until the waveform last leaves the band of +-tolerance
+    (a fraction) about its final value, the value at the last point. The
+    exit is interpolated linearly between the two samples around it, and the
+    result is zero when the waveform stays in the band from t0 on. Points
+    are sorted by time first.
+    """
+    times = _real_list("times_s", times_s)
+    levels = _real_list("values", values)
+    times, levels = _sorted_curve("times_s", times, "values", levels)
+    t0 = _real("t0_s", t0_s)
+    band = _real("tolerance", tolerance)
+    if not 0 < band < 1:
+        raise ValueError(f"tolerance must lie between 0 and 1, found {band}")
+    if not times[0] <= t0 < times[-1]:
+        raise ValueError(f"t0 {t0:.6g} s lies outside the waveform, {times[0]:.6g} to {times[-1]:.6g} s")
+    final = levels[-1]
+    if final == 0:
+        raise ValueError("the final value is zero, so a relative band has no width")
+    width = band * abs(final)
+    for index in range(len(times) - 1, 0, -1):
+        if abs(levels[index - 1] - final) > width:
+            edge = final + width if levels[index - 1] > final else final - width
+            fraction = (edge - levels[index - 1]) / (levels[index] - levels[index - 1])
+            leave = times[index - 1] + fraction * (times[index] - times[index - 1])
+            return max(0.0, leave - t0)
+    return 0.0
+
+
+# LOOP GAIN
+
+def tian_loop_gain(v_return, v_forward, i_return, i_forward):
+    """Loop gain T(f) from the two AC runs of a double-injection probe.
+
+    The probe is a series voltage source at the break point plus a current
+    source into the node on its forward side. The forward side feeds the
+    loop (towards the feedback network), the return side is where the loop
+    comes back (the driving output). Run 1 sets the voltage source to AC 1
+    and the current source to 0; run 2 the other way round.
+
+      v_return, v_forward  node voltages either side of the voltage source, run 1
+      i_return, i_forward  currents from the injection node into the return
+                           side and into the forward side, run 2
+
+    Tv = -v_return / v_forward and Ti = i_return / i_forward are the voltage
+    and current loop gains, and T = (Tv*Ti - 1) / (Tv + Ti + 2), so that
+    1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti). This is the loop gain of Tian's
+    method, independent of the impedances either side of the break.
+    Sign: a negative-feedback loop has T > 0 at low frequency, and the
+    closed loop divides by 1 + T.
+    """
+    vectors = [_complex_list(name, values) for name, values in (
+        ("v_return", v_return), ("v_forward", v_forward),
+        ("i_return", i_return), ("i_forward", i_forward))]
+    lengths = {len(vector) for vector in vectors}
+    if len(lengths) != 1:
+        raise ValueError(f"run vectors differ in length: {sorted(lengths)}")
+    if not vectors[0]:
+        raise ValueError("run vectors are empty")
+    gains = []
+    for index, (vr, vf, ir, fw) in enumerate(zip(*vectors)):
+        if vf == 0 or fw == 0:
+            raise ValueError(f"forward-side voltage or current is zero at point {index}")
+        tv = -vr / vf
+        ti = ir / fw
+        if tv + ti + 2 == 0:
+            raise ValueError(f"loop gain is singular at point {index}")
+        gains.append((tv * ti - 1) / (tv + ti + 2))
+    return gains
+
+
+def unity_crossings(freqs_hz, loop_gain):
+    """Every frequency where |T| crosses 1, with the phase margin there.
+
+    The phase of T is followed continuously from the lowest frequency,
+    where it must lie within +-90 deg with |T| > 1 (negative feedback),
+    and the margin is 180 deg plus that phase. Frequency and phase are
+    interpolated linearly in log|T| and log f between the two points
+    around each crossing. Returns [(f_hz, margin_deg), ...].
+    """
+    freqs = _real_list("freqs_hz", freqs_hz)
+    gains = _complex_list("loop_gain", loop_gain)
+    freqs, gains = _sorted_curve("freqs_hz", freqs, "loop_gain", gains)
+    _positive("freqs_hz", freqs)
+    for value in gains:
+        if value == 0:
+            raise ValueError("loop gain is zero at some point")
+    if abs(gains[0]) <= 1:
+        raise ValueError(f"|T| = {abs(gains[0]):.6g} at the lowest frequency: no gain to cross")
+    phase = [cmath.phase(gains[0])]
+    if abs(phase[0]) >= math.pi / 2:
+        raise ValueError(
+            f"phase of T at the lowest frequency is {math.degrees(phase[0]):.1f} deg: "
+            "positive feedback or a swapped sign")
+    for index in range(1, len(gains)):
+        phase.append(phase[-1] + cmath.phase(gains[index] / gains[index - 1]))
+
+    crossings = []
+    for index in range(1, len(gains)):
+        m1, m2 = abs(gains[index - 1]), abs(gains[index])
+        if (m1 > 1) == (m2 > 1):
+            continue
+        f1, f2 = freqs[index - 1], freqs[index]
+        fraction = math.log(1 / m1) / math.log(m2 / m1)
+        frequency = math.exp(math.log(f1) + fraction * math.log(f2 / f1))
+        angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+        crossings.append((frequency, 180.0 + math.degrees(angle)))
+    if not crossings:
+        raise ValueError(f"|T| never crosses 1 up to {freqs[-1]:.6g} Hz")
+    return crossings
+
+
+def worst_crossing(freqs_hz, loop_gain):
+    """(f_hz, margin_deg) of the unity crossing with the smallest margin."""
+    return min(unity_crossings(freqs_hz, loop_gain), key=lambda crossing: crossing[1])
+
+
+def phase_margin_deg(freqs_hz, loop_gain):
+    """Phase margin in degrees: the smallest over every unity crossing."""
+    return worst_crossing(freqs_hz, loop_gain)[1]
+
+
+# WRDATA FILES
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_vecnames.
+
+    Returns (scale_name, scale, vectors), vectors a list of (name, values)
+    in file order with complex values for two-column vectors.
+    """
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read the file: {error}") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1)]
+    rows = [(number, fields) for number, fields in rows if fields]
+    while rows and rows[0][1][0].startswith("#"):
+        rows.pop(0)
+    if not rows:
+        raise ValueError("no data")
+    number, names = rows[0]
+    if _is_number(names[0]):
+        raise ValueError("no vector names on the first line (set wr_vecnames before wrdata)")
+    data = rows[1:]
+    if not data:
+        raise ValueError("names but no data")
+
+    columns = [[] for _ in names]
+    for number, fields in data:
+        if len(fields) != len(names):
+            raise ValueError(
+                f"line {number}: {len(fields)} columns where the names give {len(names)}"
+                " (names with spaces are not allowed)")
+        for index, field in enumerate(fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise ValueError(f"line {number}: not a number: {field!r}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"line {number}: not finite: {field!r}")
+            columns[index].append(value)
+
+    scale_name, scale = names[0], columns[0]
+    vectors = []
+    index = 1
+    while index < len(names):
+        name = names[index]
+        if name == scale_name:
+            if columns[index] != scale:
+                raise ValueError(f"column {index + 1} ({name}) differs from the scale")
+            index += 1
+            continue
+        if index + 1 < len(names) and names[index + 1] == name:
+            values = [complex(re, im) for re, im in zip(columns[index], columns[index + 1])]
+            index += 2
+        else:
+            values = columns[index]
+            index += 1
+        if any(name == seen for seen, _ in vectors):
+            raise ValueError(f"vector {name} appears twice")
+        vectors.append((name, values))
+    if not vectors:
+        raise ValueError(f"no vector besides the scale {scale_name}")
+    return scale_name, scale, vectors
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _pick(vectors, wanted):
+    if wanted is None:
+        if len(vectors) != 1:
+            names = ", ".join(name for name, _ in vectors)
+            raise ValueError(f"several vectors ({names}): choose one with --vector")
+        return vectors[0]
+    for name, values in vectors:
+        if name == wanted:
+            return name, values
+    raise ValueError(f"no vector named {wanted}")
+
+
+def _real_vector(name, values):
+    if any(isinstance(value, complex) for value in values):
+        raise ValueError(f"vector {name} is complex where a real one is needed")
+    return values
+
+
+# COMMAND LINE
+
+def _run(arguments):
+    scale_name, scale, vectors = read_wrdata(arguments.file)
+    if (scale_name == "frequency") != (arguments.command != "drift"):
+        raise ValueError(f"scale {scale_name} does not suit {arguments.command}")
+    if arguments.command == "drift":
+        name, values = _pick(vectors, arguments.vector)
+        span = tuple(arguments.span) if arguments.span else None
+        drift = box_drift_ppm(scale, _real_vector(name, values),
+                              vnom=arguments.vnom, tnom_c=arguments.tnom, span_c=span)
+        return [("drift_ppm_per_c", drift)]
+    if arguments.command == "noise":
+        name, values = _pick(vectors, arguments.vector)
+        rms = integrated_noise(scale, _real_vector(name, values),
+                               arguments.f_low, arguments.f_high)
+        return [("noise_vrms", rms)]
+    if arguments.command == "f3db":
+        name, values = _pick(vectors, arguments.vector)
+        if not all(isinstance(value, complex) for value in values):
+            raise ValueError(f"vector {name} is real where a complex transfer function is needed")
+        return [("f3db_hz", f3db_hz(scale, [abs(value) for value in values]))]
+    if len(vectors) != 4 or not all(
+            isinstance(value, complex) for _, values in vectors for value in values):
+        raise ValueError("pm needs exactly four complex vectors")
+    loop = tian_loop_gain(*(values for _, values in vectors))
+    frequency, margin = worst_crossing(scale, loop)
+    return [("pm_deg", margin), ("unity_hz", frequency)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="measure.py", description=__doc__, epilog=HELP,
+        formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    drift = commands.add_parser("drift", help="box-method drift in ppm/C")
+    drift.add_argument("file")
+    drift.add_argument("--vector")
+    drift.add_argument("--vnom", type=float, help="nominal output in V (default: value at --tnom)")
+    drift.add_argument("--tnom", type=float, default=27.0, help="nominal temperature in C")
+    drift.add_argument("--span", type=float, nargs=2, metavar=("TMIN", "TMAX"),
+                       help="temperature range the sweep must cover, in C")
+
+    noise = commands.add_parser("noise", help="rms noise over a band")
+    noise.add_argument("file")
+    noise.add_argument("f_low", type=float)
+    noise.add_argument("f_high", type=float)
+    noise.add_argument("--vector")
+
+    f3db = commands.add_parser("f3db", help="-3 dB frequency")
+    f3db.add_argument("file")
+    f3db.add_argument("--vector")
+
+    margin = commands.add_parser("pm", help="phase margin from a double-injection probe")
+    margin.add_argument("file")
+
+    arguments = parser.parse_args(argv)
+    try:
+        results = _run(arguments)
+    except ValueError as error:
+        print(f"measure.py {arguments.command}: {arguments.file}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
