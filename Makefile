@@ -13,8 +13,6 @@ schematics: $(CELLS:%=xschem/%.sch)
 xschem/%.sch xschem/%.sym: design/%.net tools/net2sch.py
 	$(PYTHON) tools/net2sch.py $< xschem/
 
-xschem/tupref_filter.sch: xschem/tupref_rm.sym
-
 # NETLISTS
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -22,8 +20,6 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../build/xschem -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
-
-build/xschem/tupref_filter.spice: xschem/tupref_rm.sch
 
 # RM FOR SIMULATION
 rm: $(CORNERS:%=build/%/tupref_rm.sp)

@@ -68,10 +68,14 @@ def noise():
     devices = [name for name in values
                if not any(name != other and name.startswith(other) and name[len(other)] in "._"
                           for other in values)]
-    for name in sorted(devices, key=values.get, reverse=True)[:5]:
-        instance = re.sub(r"^[a-z]\.", "", name)
-        instance = re.sub(r"\.[a-z]sky130_fd_pr__\S+$", "", instance)
-        print(f"contributor {instance}: {1e6 * values[name]:.2f} uV rms")
+    # The strips of a tupref_rm netlist add up, in power, to that cell's one contribution.
+    power = {}
+    for name in devices:
+        strip = re.match(r"r\.(.+)\.xr\d+\.r(body|end1|end2)$", name)
+        instance = strip[1] if strip else re.sub(r"\.[a-z]sky130_fd_pr__\S+$", "", re.sub(r"^[a-z]\.", "", name))
+        power[instance] = power.get(instance, 0.0) + values[name] ** 2
+    for instance in sorted(power, key=power.get, reverse=True)[:5]:
+        print(f"contributor {instance}: {1e6 * math.sqrt(power[instance]):.2f} uV rms")
     return lines
 
 

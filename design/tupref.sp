@@ -10,11 +10,23 @@ xloop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE vre
 * BANDGAP LOOP
 xcore VDD VSS vref va vb TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] tupref_core
 xamp VDD VSS va vb amp_out bias_amp tupref_amp
-xstartup VDD VSS vref bias_amp tupref_startup
+xstartup VDD VSS vref va tupref_startup
 
 * BIAS AND FILTER
 xbias VDD VSS vref bias_amp bias_p bias_pc bias_nc tupref_bias
-xfilter VDD VSS vref VOUT TRIM_MODE bias_p bias_pc bias_nc tupref_filter
+xfilter VDD VSS vref VOUT TRIM_MODE bias_p bias_pc bias_nc gate1 gate2 bias_p_filtered bias_pc_filtered
++ tupref_filter
+
+* FILTER RESISTORS OF res_xhigh_po
+* Rm and the two 48 MOhm bias-line resistors are tupref_rm cells at this level rather than inside
+* tupref_filter: simulation replaces each leaf cell by its own netlist, and Rm's netlist is the one
+* that makes its thermal noise and temperature coefficient. The bias-line resistors sit over an
+* n-well on VDD, so their capacitance holds the lines on VDD.
+xrm gate2 gate1 VSS tupref_rm
+xrp1 bias_p bias_p_middle VDD tupref_rm
+xrp2 bias_p_middle bias_p_filtered VDD tupref_rm
+xrc1 bias_pc bias_pc_middle VDD tupref_rm
+xrc2 bias_pc_middle bias_pc_filtered VDD tupref_rm
 
 * ESTIMATED WIRE LOADS
 * Routing between the blocks, about 0.1 fF/um of met1 and met2 over the estimated run lengths.
@@ -26,4 +38,6 @@ cw_bias_p bias_p VSS 30f
 cw_bias_pc bias_pc VSS 30f
 cw_bias_nc bias_nc VSS 30f
 cw_vout VOUT VSS 20f
+* Bottom plate of Cs (met3, about 25,000 um^2) to substrate, about 0.02 fF/um^2; it sits on VOUT.
+cw_cs_bottom VOUT VSS 0.5p
 .ends

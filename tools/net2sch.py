@@ -64,7 +64,8 @@ def parse(path):
 def write_symbol(name, ports, folder):
     height = 20 * (len(ports) + 1)
     out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
-           f'K {{type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}}', "V {}", "S {}", "E {}",
+           f'K {{type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n'
+           f'spice_sym_def="** {name} is netlisted as a leaf cell of its own"\n}}', "V {}", "S {}", "E {}",
            f"B 4 -60 -10 60 {height} {{}}", f"T {{@symname}} -55 -30 0 0 0.25 0.25 {{}}", "T {@name} -55 -45 0 0 0.2 0.2 {}"]
     for index, port in enumerate(ports):
         y = 20 * (index + 1)

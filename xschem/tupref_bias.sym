@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="** tupref_bias is netlisted as a leaf cell of its own"
 }
 V {}
 S {}

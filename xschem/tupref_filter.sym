@@ -3,11 +3,12 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="** tupref_filter is netlisted as a leaf cell of its own"
 }
 V {}
 S {}
 E {}
-B 4 -60 -10 60 180 {}
+B 4 -60 -10 60 260 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
 T {@name} -55 -45 0 0 0.2 0.2 {}
 L 7 -80 20 -60 20 {}
@@ -34,3 +35,15 @@ T {bias_pc} -55 135 0 0 0.15 0.15 {}
 L 7 -80 160 -60 160 {}
 B 5 -82.5 157.5 -77.5 162.5 {name=bias_nc dir=inout}
 T {bias_nc} -55 155 0 0 0.15 0.15 {}
+L 7 -80 180 -60 180 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=gate1 dir=inout}
+T {gate1} -55 175 0 0 0.15 0.15 {}
+L 7 -80 200 -60 200 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=gate2 dir=inout}
+T {gate2} -55 195 0 0 0.15 0.15 {}
+L 7 -80 220 -60 220 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=bias_p_filtered dir=inout}
+T {bias_p_filtered} -55 215 0 0 0.15 0.15 {}
+L 7 -80 240 -60 240 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=bias_pc_filtered dir=inout}
+T {bias_pc_filtered} -55 235 0 0 0.15 0.15 {}

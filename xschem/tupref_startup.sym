@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="** tupref_startup is netlisted as a leaf cell of its own"
 }
 V {}
 S {}
@@ -20,5 +21,5 @@ L 7 -80 60 -60 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=vref dir=inout}
 T {vref} -55 55 0 0 0.15 0.15 {}
 L 7 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=bias dir=inout}
-T {bias} -55 75 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=va dir=inout}
+T {va} -55 75 0 0 0.15 0.15 {}
