@@ -10,7 +10,7 @@ xloop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE vre
 * BANDGAP LOOP
 xcore VDD VSS vref va vb TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] tupref_core
 xamp VDD VSS va vb amp_out bias_amp tupref_amp
-xstartup VDD VSS vref va tupref_startup
+xstartup VDD VSS vref va bias_amp tupref_startup
 
 * BIAS AND FILTER
 xbias VDD VSS vref bias_amp bias_p bias_pc bias_nc tupref_bias

@@ -8,7 +8,7 @@ spice_sym_def="** tupref_startup is netlisted as a leaf cell of its own"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 100 {}
+B 4 -60 -10 60 120 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
 T {@name} -55 -45 0 0 0.2 0.2 {}
 L 7 -80 20 -60 20 {}
@@ -23,3 +23,6 @@ T {vref} -55 55 0 0 0.15 0.15 {}
 L 7 -80 80 -60 80 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=va dir=inout}
 T {va} -55 75 0 0 0.15 0.15 {}
+L 7 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=bias dir=inout}
+T {bias} -55 95 0 0 0.15 0.15 {}

@@ -5,6 +5,13 @@ run that made them; a scratch run is one outside the project's benches, on a blo
 
 ## Start-up
 
+- The first start-up released once VREF passed one NMOS threshold, about 0.55 V. At the slow
+  corner the chain then stalled with VREF at 0.59 V in trim mode (chain bench, slow): the PNPs do
+  not conduct there (VEB is 0.86 V at -40 C), so va equalled vb and the amplifier's own offset held
+  VREF low while the bias ran. The sense NMOS now sits on a PNP diode, which puts the release near
+  0.9 V at every corner, an inverter referred to the same diode turns the kick fully off, and the
+  kick lifts both VREF and va, so that the amplifier itself drives VREF up until the core conducts.
+
 - The first pull-up of the start-up sense was a pfet_01v8 of L = 40 um, which ngspice rejects:
   the kit bins that device up to L = 20 um. A stack of two L = 20 um devices then drew 0.27 uA
   after release (scratch DC sweep of VREF, tt), over the 0.2 uA budget. We now drive the pull-up's
@@ -31,3 +38,54 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   10 pF. Still open; the fallback is a lower gm2 with a larger Rm, with noise budgeted again.
 - xschem writes the kit-device tupref_rm into the filter's netlist. The simulation netlist of Rm
   must come first, because ngspice keeps the first definition of a subcircuit.
+- Rm's body noise was missing from the first noise runs (51 uV at tt, all of it from other
+  devices): the filter's netlist carried the kit-device tupref_rm, whose body is noiseless in
+  ngspice, and sign-off simulates a child of a listed cell from that cell's own netlist, so the
+  configured Rm netlist was never used. Rm and the two bias-line resistors are now tupref_rm cells
+  placed in the macro beside the filter, and the schematic generator writes no copy of an own cell
+  into its parent's netlist. With Rm's noise restored the tt figure is 27.9 uV, of which Rm gives
+  19.6 uV (noise bench, tt).
+- The supply reached VOUT directly at -45 dB at 1 kHz (psrr bench, tt): the mirror devices that
+  set the P1 and P2 gate lines had only 0.16 to 0.39 V of drain, so those lines followed VDD only
+  to -38 dB. Both gate lines now pass a 48 MOhm, 40 pF low-pass to VDD, and the mirrors are long
+  stacks. The same filter removed the bias cell's flicker noise from VOUT (37 uV before).
+- VREF's white noise passed the multiplier's floor (R against the ESR, about -17 dB) and gave
+  27 uV from 10 to 100 kHz. 40 pF of NMOS gate on VOUT puts a pole near 25 kHz on that floor; in
+  trim mode it hangs on VREF, so the Miller capacitor grew from 2 to 3.4 pF to keep 60 degrees.
+
+## Core and amplifier
+
+- An NMOS of L = 50 um stops ngspice ("could not find a valid modelname"): the continuous models
+  end at L = 20 um. Long devices are stacks of L = 20 um devices.
+- At slow and cold, a pfet_01v8 trim switch with its body on VDD measured 340 kOhm*um at a source
+  of 1.0 V, so no sensible width held 1 % of its segment. The switches are pfet_01v8_lvt, which
+  measured 6.3 to 15 kOhm*um over the string, and the widest is split in two, because the lvt
+  models stop at W = 1000 um.
+- Above 75 C at tt VREF collapsed (scratch sweep of core and amplifier): the mirror load's VGS of
+  0.87 V pushed the input device on the diode side into triode, since the pair's sources fall with
+  VEB when hot. A wider, lower-VGS stack for the load fixed it.
+- The input pair's body on VDD carried supply ripple through about 27 pF of gate into va and vb,
+  whose impedances differ, and held the core's own supply rejection at 41 dB at 1 kHz (psrr bench,
+  tt). The body is now on the tail: 71 dB at tt, 56 dB at slow.
+- The trim buffers drew 1 uA at the fast corner from leakage of short output inverters. The output
+  inverters are L = 0.5 um and the input PMOS is a long hvt device: 0.26 nA now.
+- The W0p68 PNP's zero-TC output sits near 1.22 V, not 1.20 V (scratch sweep at tt: 56.5 ppm/C at
+  1.200 V, 25.6 ppm/C at 1.221 V), so a trim to 1.200 V leaves a large first-order slope. This is
+  still open; a small TC difference between R2 and R1/R0, or a core at 1.22 V divided down, would
+  move it.
+
+## Benches and measurement
+
+- A `dc temp` sweep of the whole chain landed two points on a false state of the filter (VOUT near
+  0.1 V, G1 below ground) at the fast corner, which read as 6,290 ppm/C. ngspice had fallen back to
+  gmin stepping at those points; with 500 Newton iterations (itl1, itl2) before that fallback the
+  sweep is clean.
+- Decks first used `.meas` results inside `.control`, where they do not exist as vectors, so the
+  figures came out empty. The measures are now `meas` commands inside `.control`.
+- A comparison of each case file with its generator through unittest's assertEqual spun for over
+  ten minutes on a 400-line difference. The test compares with == and names the file.
+- The -3 dB measure first accepted a real vector as a magnitude and printed 2.0 Hz for a noise
+  spectrum. It now requires a complex transfer function.
+- The known loop shows the review's hazard: a voltage injection or an L and C break at the
+  amplifier's high-impedance output reads 90 to 93 degrees where the margin is 58 degrees; the
+  double injection reads 58.45.
