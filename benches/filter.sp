@@ -1,4 +1,4 @@
-* Tupref filter: AC current into VREF, VOUT over VREF, normal mode
+* Tupref filter: AC current into VREF, VOUT over VREF, normal mode; delta is VOUT less the filter input
 .include $ROOT/design/tupref.sp
 .include $ROOT/benches/trim_inputs.sp
 vsupply vsupply 0 {vdd}
@@ -14,7 +14,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
-let delta = 1e3*(v(VOUT) - v(vref))
+let delta = 1e3*(v(VOUT) - v(xdut.vtap))
 echo "delta_mv = $&delta"
 ac dec 40 0.1 100k
 let ratio = v(VOUT)/v(vref)

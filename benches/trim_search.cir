@@ -75,7 +75,7 @@ while $try <= $last
   let err = abs(v(VOUT) - $target)
   if err < $best
     let signed = 1e3*(v(VOUT) - $target)
-    let delta = 1e3*(v(VOUT) - v(xdut.vref))
+    let delta = 1e3*(v(VOUT) - v(xdut.xloop.vtap))
     set best = "$&err"
     set kept_code = $try
     set trimmed_mv = "$&signed"

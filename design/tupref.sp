@@ -8,13 +8,13 @@ xloop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE vre
 .subckt tupref_loop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE amp_out vref
 
 * BANDGAP LOOP
-xcore VDD VSS vref va vb TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] tupref_core
+xcore VDD VSS vref va vb vtap TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] tupref_core
 xamp VDD VSS va vb amp_out bias_amp tupref_amp
 xstartup VDD VSS vref va bias_amp tupref_startup
 
 * BIAS AND FILTER
 xbias VDD VSS vref bias_amp bias_p bias_pc bias_nc tupref_bias
-xfilter VDD VSS vref VOUT TRIM_MODE bias_p bias_pc bias_nc gate1 gate2 bias_p_filtered bias_pc_filtered
+xfilter VDD VSS vtap VOUT TRIM_MODE bias_p bias_pc bias_nc gate1 gate2 bias_p_filtered bias_pc_filtered
 + tupref_filter
 
 * FILTER RESISTORS OF res_xhigh_po
@@ -33,6 +33,7 @@ xrc2 bias_pc_middle bias_pc_filtered VDD tupref_rm
 cw_vref vref VSS 60f
 cw_va va VSS 20f
 cw_vb vb VSS 20f
+cw_vtap vtap VSS 20f
 cw_bias_amp bias_amp VSS 30f
 cw_bias_p bias_p VSS 30f
 cw_bias_pc bias_pc VSS 30f
