@@ -8,10 +8,20 @@ run that made them; a scratch run is one outside the project's benches, on a blo
 - The first start-up released once VREF passed one NMOS threshold, about 0.55 V. At the slow
   corner the chain then stalled with VREF at 0.59 V in trim mode (chain bench, slow): the PNPs do
   not conduct there (VEB is 0.86 V at -40 C), so va equalled vb and the amplifier's own offset held
-  VREF low while the bias ran. The sense NMOS now sits on a PNP diode, which puts the release near
-  0.9 V at every corner, an inverter referred to the same diode turns the kick fully off, and the
-  kick lifts both VREF and va, so that the amplifier itself drives VREF up until the core conducts.
-
+  VREF low while the bias ran.
+- A sense referred to a PNP diode releases near 0.9 V at every corner, but a kick held that long
+  fought the amplifier. Straight into VREF (lvt PMOS, strong enough for the slow corner) it set up
+  a limit cycle with a period of about 3 us at tt and a 1 us supply ramp (settle bench, tt: VREF
+  between 0.77 and 1.04 V for 400 us); a kick on the bias line did the same at tt and fast; a
+  plain PMOS kick gave only 74 nA at ss and -40 C. A hold path that kept the kick off down to 0.5 V
+  let VREF settle at 0.52 V instead, where the bias from VREF is nearly off.
+- The start-up that works has two senses. One NMOS threshold (about 0.55 V) releases a kick on
+  the amplifier's bias line; the diode sense releases a tilt of tens of nA into va, which holds va
+  a few mV above vb until the core conducts, so the amplifier itself carries VREF up. Both kick
+  devices are driven at full logic levels. Settling is 37 to 79 us for the 1 us ramp (settle bench).
+- The amplifier shared the filter's large, low-noise bias mirrors (about 40 pF of gate on one node
+  fed by 0.2 uA), so its bias took about 150 us to follow VREF and start-up cycled. The amplifier's
+  bias now has its own small reference.
 - The first pull-up of the start-up sense was a pfet_01v8 of L = 40 um, which ngspice rejects:
   the kit bins that device up to L = 20 um. A stack of two L = 20 um devices then drew 0.27 uA
   after release (scratch DC sweep of VREF, tt), over the 0.2 uA budget. We now drive the pull-up's
@@ -53,6 +63,13 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   27 uV from 10 to 100 kHz. 40 pF of NMOS gate on VOUT puts a pole near 25 kHz on that floor; in
   trim mode it hangs on VREF, so the Miller capacitor grew from 2 to 3.4 pF to keep 60 degrees.
 
+- Once the bias lines had their 48 MOhm, 40 pF filters (about 2 ms), the chain left trim mode at
+  0.5 ms with P1 and P2 still far from their final current, and VOUT rose to 1.26 V (tt) and
+  1.29 V (slow) before the filter's long time constant began to pull it back (chain bench). The
+  filters are now shorted in trim mode by NMOS switches (the lines sit near 0.4 V, where a PMOS
+  switch with its gate at 0 V stays off, as the first try showed), and VOUT at 20 ms is within
+  0.4 mV of its trim-mode value at every corner.
+
 ## Core and amplifier
 
 - An NMOS of L = 50 um stops ngspice ("could not find a valid modelname"): the continuous models
@@ -66,13 +83,19 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   VEB when hot. A wider, lower-VGS stack for the load fixed it.
 - The input pair's body on VDD carried supply ripple through about 27 pF of gate into va and vb,
   whose impedances differ, and held the core's own supply rejection at 41 dB at 1 kHz (psrr bench,
-  tt). The body is now on the tail: 71 dB at tt, 56 dB at slow.
+  tt). On the tail it left the pair in triode at the fast corner, hot (VSD about 0.1 V, VREF at
+  mid code 23 mV low, drift 144 ppm/C). The body is now on VREF, which is quiet, raises the
+  threshold when hot and lowers it slightly when cold: core rejection 62 to 70 dB at 1 kHz.
 - The trim buffers drew 1 uA at the fast corner from leakage of short output inverters. The output
   inverters are L = 0.5 um and the input PMOS is a long hvt device: 0.26 nA now.
 - The W0p68 PNP's zero-TC output sits near 1.22 V, not 1.20 V (scratch sweep at tt: 56.5 ppm/C at
-  1.200 V, 25.6 ppm/C at 1.221 V), so a trim to 1.200 V leaves a large first-order slope. This is
-  still open; a small TC difference between R2 and R1/R0, or a core at 1.22 V divided down, would
-  move it.
+  1.200 V, 25.6 ppm/C at 1.221 V), so a trim to 1.200 V left 58 ppm/C at tt and 71 ppm/C at slow
+  (drift bench). The core now runs near 1.22 V at mid code and a divider of res_high_po
+  (39 kOhm over 2.2 MOhm, 0.5 uA) feeds 1.200 V to the filter: 26 to 36 ppm/C at the corners.
+- At the fast corner the largest step between adjacent codes is 3.1 to 3.4 mV against about
+  2.9 mV for an ideal LSB, and bit 0's step varies with the upper bits by about 0.45 mV (scratch
+  listing of all 64 codes, fast). This is the bits' interaction that the model must carry; its
+  cause (switch on-resistance or junction leakage at 105 C) is not yet found.
 
 ## Benches and measurement
 
