@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""Type out an xschem schematic from a leaf cell's device list (design/NAME.net).
+"""Type out an xschem schematic and symbol from a leaf cell's device list (design/NAME.net)."""
 
-The device list is a SPICE subcircuit that uses the kit's xschem symbols. Every device terminal
-gets a net label, so the schematic connects by name, and each device's trailing comment is placed
-beside it. A cell used inside another gets a box symbol with its ports in .subckt order.
-
-usage: net2sch.py design/NAME.net xschem/   (writes xschem/NAME.sch and xschem/NAME.sym)
-"""
 import os
 import re
 import sys
@@ -76,6 +70,8 @@ def write_symbol(name, ports, folder):
 
 
 def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: net2sch.py design/NAME.net xschem/")
     source, folder = sys.argv[1], sys.argv[2]
     name, ports, devices = parse(source)
     root = symbol_root()

@@ -30,7 +30,31 @@ core directly during the production trim.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistors with junction areas and estimated wire loads) and
+come from the CI run of commit 1fe2d51 (`.ci/run` in a fresh clone, `signoff run
+signoff/tupref.toml`, verdict SIGNOFF OPEN), except the seed sweep, which names its own run.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| VOUT, mid code, after power-up (function_typ, function) | 1.176 to 1.224 V at tt, 1.14 to 1.26 V | 1.1982 V | 1.1948 V | 1.1944 V |
+| Supply current (idd) | at most 20 µA at tt | 9.14 µA | | |
+| Core settling after the supply crosses 1.62 V, 1 µs / 1 ms ramp (settle) | at most 200 µs | 36.7 / 0 µs | 79.3 / 0 µs | 54.0 / 0 µs |
+| Phase margin, normal / trim mode (pm) | at least 45° | 70.3° / 65.4° | 74.2° / 70.6° | 64.0° / 58.9° |
+| Error after the production trim, 30 seeds (trimmed) | at most 3 mV | 2.34 mV worst | | |
+| Trim search converges, 30 seeds (converged) | every seed | 30 of 30 | | |
+| Untrimmed error at mid code, 3σ about the mean (untrimmed) | printed | −22.4 to +15.6 mV | | |
+| Largest step between adjacent codes (lsb) | at most 4 mV | 2.29 mV | 1.78 mV | 3.14 mV |
+| Box-method drift, trimmed at 27 C (drift) | at most 60 ppm/C, stretch 30 | 26.3 ppm/C | 27.4 ppm/C | 36.2 ppm/C |
+| Output noise, 10 Hz to 100 kHz (noise) | at most 60 µV, stretch 30 at tt | 28.3 µV | 21.6 µV | 37.0 µV |
+| Filter −3 dB frequency (f3db) | at most 25 Hz | 12.1 Hz | 7.0 Hz | 22.5 Hz |
+| PSRR at 1 kHz at VOUT (psrr) | at least 60 dB | 69.5 dB | 66.1 dB | 67.8 dB |
+| Model against transistors (model) | at most 1 mV | not built | | |
+| Sequencer bench, reset test, slack and routing (seq_*) | see the limits | not built | | |
+
+The drift stretch goal is missed at the fast corner. The behavioural model, the trim sequencer with
+its OpenROAD flow, the drawn core and the planted faults are not built yet; they stand in
+signoff/pending. Trimmed drift over the 30 mismatch seeds at typical is 24.7 to 49.4 ppm/C
+(`make drift-seeds`, recorded in docs/runs/drift-seeds.txt).
 
 ## Layout of the repository
 
