@@ -15,7 +15,7 @@ names another run. All are schematic figures (transistors, estimated wire loads)
 | R4 | the W3p40 PNP leaves about 80 ppm/C after a trim to 1.200 V | serious | W0p68L0p68 array; tail headroom checked at slow | drift row; `tail_vsd_v` of the stability bench | drift 26.3 ppm/C (tt), 27.4 (slow), 36.2 (fast); tail VSD 0.239 V at slow (plan: 0.12 V) |
 | R5 | a PTAT trim of the amplifier's offset leaves drift that the corner rows never see | serious | input pair sized for σ(Vos) ≈ 0.27 mV; a make target trims and sweeps the 30 seeds | `make drift-seeds`, recorded in docs/runs/drift-seeds.txt | 24.7 to 49.4 ppm/C over 30 seeds, σ 6.1 ppm/C, all within 60 |
 | R6 | the trim switches' on-resistance breaks the binary weights | serious | LSB 2.3 mV, lvt PMOS switches at most 1 % of their segment | lsb row at every corner; model row | largest step 2.29 mV (tt), 1.78 (slow), 3.14 (fast); the model row is not built yet |
-| R7 | the noise budget missed the floor above the multiplier's zero | serious | core at 1.5 µA a branch; the bench names the largest contributors | noise bench | 28.3 µV (tt), 21.6 (slow), 37.0 (fast); Rm gives 19.6 µV at tt |
+| R7 | the noise budget missed the floor above the multiplier's zero | serious | core at 1.5 µA a branch; the bench names the largest contributors | noise bench | 28.3 µV (tt), 21.6 (slow), 37.0 (fast); Rm is the largest contributor, 20.0 µV at tt and 25.3 µV at fast |
 | R8 | a 16-bit error word overflows during the search; a neighbour wraps from 63 to 0 | serious | signed 22-bit word, neighbours clamped | sequencer's self-checking bench | not built yet; the rule stands in its pending entry |
 | R9 | at the slow corner the supply never crosses 1.62 V | serious | reference instant from the source ramp, t0 = tramp·1.62/VDD | settle bench at the slow corner | 79.3 µs for the 1 µs ramp and 0 µs for the 1 ms ramp at slow |
 
