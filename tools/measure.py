@@ -40,42 +40,33 @@ Any bad input exits with status 1 and a message and prints no figure.
 
 # INPUT CHECKS
 
-def _real_list(name, values):
+def _number_list(name, values, kind):
+    """Check and convert every value to kind (float or complex), refusing text and non-finite."""
     try:
         items = list(values)
     except TypeError:
         raise ValueError(f"{name} is not a sequence") from None
+    refused = (bool, str, bytes, complex) if kind is float else (bool, str, bytes)
     out = []
     for index, value in enumerate(items):
-        if isinstance(value, (bool, str, bytes, complex)):
-            raise ValueError(f"{name}[{index}] is not a real number: {value!r}")
+        if isinstance(value, refused):
+            raise ValueError(f"{name}[{index}] is not a {'real ' if kind is float else ''}number: {value!r}")
         try:
-            number = float(value)
+            number = kind(value)
         except (TypeError, ValueError):
             raise ValueError(f"{name}[{index}] is not a number: {value!r}") from None
-        if not math.isfinite(number):
+        if not all(math.isfinite(part) for part in (number.real, number.imag)):
             raise ValueError(f"{name}[{index}] is not finite: {number}")
         out.append(number)
     return out
+
+
+def _real_list(name, values):
+    return _number_list(name, values, float)
 
 
 def _complex_list(name, values):
-    try:
-        items = list(values)
-    except TypeError:
-        raise ValueError(f"{name} is not a sequence") from None
-    out = []
-    for index, value in enumerate(items):
-        if isinstance(value, (bool, str, bytes)):
-            raise ValueError(f"{name}[{index}] is not a number: {value!r}")
-        try:
-            number = complex(value)
-        except (TypeError, ValueError):
-            raise ValueError(f"{name}[{index}] is not a number: {value!r}") from None
-        if not (math.isfinite(number.real) and math.isfinite(number.imag)):
-            raise ValueError(f"{name}[{index}] is not finite: {number}")
-        out.append(number)
-    return out
+    return _number_list(name, values, complex)
 
 
 def _real(name, value):
