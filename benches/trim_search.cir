@@ -1,7 +1,8 @@
 * Production trim at 27 C on operating points. In trim mode a binary search sets the bits from the
 * top; the code and the one above are then compared and the nearer kept, because the search alone
 * stops at the highest code below the target. Normal mode then keeps the nearest of that code and
-* its two neighbours. Loop state is kept in variables, because each op starts a new plot.
+* its two neighbours. delta_mv is VOUT less the filter's input (the core's divider tap), the
+* filter's own offset. Loop state is kept in variables, because each op starts a new plot.
 .control
 set num_threads=1
 option temp=27
