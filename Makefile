@@ -24,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch
 # RM FOR SIMULATION
 rm: $(CORNERS:%=build/%/tupref_rm.sp)
 
-build/%/tupref_rm.sp: tools/rm_netlist.py
+build/%/tupref_rm.sp: tools/rm_netlist.py tools/net2sch.py design/tupref_rm.net
 	@mkdir -p build/$*
 	$(PYTHON) tools/rm_netlist.py $* $@
 

@@ -9,7 +9,6 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import measure  # noqa: E402
 
-TARGET_V = 1.2
 BAND_LOW_HZ, BAND_HIGH_HZ = 10.0, 100e3
 TRIMMED_MAX_MV = 3.0
 CONVERGED_MAX_MV = 2.0

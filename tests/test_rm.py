@@ -8,6 +8,9 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import net2sch  # noqa: E402
+
 CASES = os.path.join(ROOT, "tests", "cases")
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 KIT_RM = os.path.join(ROOT, "build", "xschem", "tupref_rm.spice")
@@ -43,10 +46,9 @@ def devices(cell, model):
     """(W, L) of every device of one kit model in a design/ device list."""
     path = os.path.join(ROOT, "design", f"{cell}.net")
     found = []
-    for line in read(path).replace("\n+", " ").split("\n"):
-        words = line.partition(";")[0].split()
-        if words and words[0][0] in "Xx" and model in words:
-            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    for _, _, device_model, params, _ in net2sch.parse(path)[2]:
+        if device_model == model:
+            params = dict(param.lower().split("=", 1) for param in params)
             found.append((float(params["w"]), float(params["l"])))
     if not found:
         raise AssertionError(f"no {model} in {path}")

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Write tupref_rm for simulation, with the kit's res_xhigh_po body as a linear resistor."""
 import os
-import re
 import sys
+
+from net2sch import parse
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = "design/tupref_rm.net"
@@ -32,36 +33,25 @@ Xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l+2.08} m=0.5
 
 
 def read_cell(path):
-    """Ports and res_xhigh_po devices of the layout cell, in file order."""
-    text = open(path).read().replace("\n+", " ")
-    ports, devices = None, []
-    for line in text.split("\n"):
-        code = line.partition(";")[0].split()
-        if not code or code[0].startswith("*"):
-            continue
-        if code[0].lower() == ".subckt":
-            if code[1] != "tupref_rm":
-                raise SystemExit(f"rm_netlist: {path}: expected tupref_rm, found {code[1]}")
-            ports = code[2:]
-        elif code[0].lower() == ".ends":
-            break
-        elif code[0][0] in "Xx":
-            nodes = [word for word in code[1:] if "=" not in word]
-            params = dict(word.lower().split("=", 1) for word in code[1:] if "=" in word)
-            if nodes[-1] != KIT_DEVICE or len(nodes) != 4:
-                raise SystemExit(f"rm_netlist: {path}: not a {KIT_DEVICE}: {line}")
-            if params.get("mult", "1") != "1" or params.get("m", "1") != "1":
-                raise SystemExit(f"rm_netlist: {path}: multiplied device: {line}")
-            try:
-                width, length = float(params["w"]), float(params["l"])
-            except (KeyError, ValueError):
-                raise SystemExit(f"rm_netlist: {path}: no numeric W and L: {line}")
-            devices.append((code[0], nodes[:3], width, length))
-        else:
-            raise SystemExit(f"rm_netlist: {path}: unexpected line: {line}")
-    if ports != ["a", "b", "sub"] or not devices:
-        raise SystemExit(f"rm_netlist: {path}: no tupref_rm a b sub with devices")
-    return devices
+    """res_xhigh_po devices of the layout cell, in file order."""
+    name, ports, devices = parse(path)
+    if name != "tupref_rm" or ports != ["a", "b", "sub"]:
+        raise SystemExit(f"rm_netlist: {path}: expected tupref_rm a b sub, found {name} {' '.join(ports)}")
+    strips = []
+    for label, nodes, model, params, _ in devices:
+        params = dict(param.lower().split("=", 1) for param in params)
+        if model != KIT_DEVICE or len(nodes) != 3:
+            raise SystemExit(f"rm_netlist: {path}: {label} is not a {KIT_DEVICE}")
+        if params.get("mult", "1") != "1" or params.get("m", "1") != "1":
+            raise SystemExit(f"rm_netlist: {path}: {label} is multiplied")
+        try:
+            width, length = float(params["w"]), float(params["l"])
+        except (KeyError, ValueError):
+            raise SystemExit(f"rm_netlist: {path}: {label} has no numeric W and L")
+        strips.append((label, nodes, width, length))
+    if not strips:
+        raise SystemExit(f"rm_netlist: {path}: no devices")
+    return strips
 
 
 def main():
