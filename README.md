@@ -31,7 +31,7 @@ core directly during the production trim.
 ## Results
 
 All figures are from the schematic (transistors with junction areas and estimated wire loads) and
-come from the CI run of commit d3c1091 (`.ci/run` in a fresh clone, `signoff run
+come from the CI run of commit c2c4f1a (`.ci/run` in a fresh clone, `signoff run
 signoff/tupref.toml`, verdict SIGNOFF OPEN), except the seed sweep, which names its own run.
 
 | Row | Limit | tt | slow | fast |

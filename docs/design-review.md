@@ -2,7 +2,7 @@
 
 The plan was reviewed once before any circuit existed, and a second reading of the plan added three
 cases. Each finding that held is listed here with the test or run that now covers it. Figures come
-from the CI run of commit d3c1091 (`.ci/run` in a fresh clone, `signoff run signoff/tupref.toml`), unless a row
+from the CI run of commit c2c4f1a (`.ci/run` in a fresh clone, `signoff run signoff/tupref.toml`), unless a row
 names another run. All are schematic figures (transistors, estimated wire loads).
 
 ## Findings of the first review
