@@ -1,5 +1,6 @@
-CELLS   := tupref_rm tupref_core tupref_amp tupref_startup tupref_bias tupref_filter
-CORNERS := tt slow fast
+CELLS   := tupref_rm tupref_core tupref_startup tupref_bias tupref_filter
+# Netlisted inside their parent cell rather than on their own
+CHILDREN := tupref_amp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON  ?= python3
@@ -8,10 +9,10 @@ PYTHON  ?= python3
 all: schematics netlists rm
 
 # SCHEMATICS FROM DEVICE LISTS
-schematics: $(CELLS:%=xschem/%.sch)
+schematics: $(CELLS:%=xschem/%.sch) $(CHILDREN:%=xschem/%.sch)
 
 xschem/%.sch xschem/%.sym: design/%.net tools/net2sch.py
-	$(PYTHON) tools/net2sch.py $< xschem/
+	$(PYTHON) tools/net2sch.py $(if $(filter $*,$(CHILDREN)),--child) $< xschem/
 
 # NETLISTS
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -21,12 +22,14 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && $(XSCHEM) -o ../build/xschem -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# RM FOR SIMULATION
-rm: $(CORNERS:%=build/%/tupref_rm.sp)
+build/xschem/tupref_core.spice: xschem/tupref_amp.sch xschem/tupref_amp.sym
 
-build/%/tupref_rm.sp: tools/rm_netlist.py tools/net2sch.py design/tupref_rm.net
-	@mkdir -p build/$*
-	$(PYTHON) tools/rm_netlist.py $* $@
+# RM FOR SIMULATION
+rm: build/sim/tupref_rm.sp
+
+build/sim/tupref_rm.sp: tools/rm_netlist.py tools/net2sch.py design/tupref_rm.net
+	@mkdir -p build/sim
+	$(PYTHON) tools/rm_netlist.py $@
 
 # MAIN JOB AND TESTS
 chain: all

@@ -43,7 +43,8 @@ def stability():
     scale_name, scale, vectors = wrdata("loop.txt")
     loop = measure.tian_loop_gain(*(values for _, values in vectors))
     frequency, margin = measure.worst_crossing(scale, loop)
-    return [("pm_deg", margin), ("unity_khz", frequency / 1e3)]
+    return [("pm_deg", margin), ("gm_db", measure.gain_margin_db(scale, loop)),
+            ("unity_khz", frequency / 1e3)]
 
 
 def drift():

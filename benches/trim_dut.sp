@@ -8,3 +8,6 @@ rmode mode_src TRIM_MODE 1k
 xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
 cload VOUT 0 2p
 .nodeset v(xdut.vref)=1.2
+* The temperature each operating point runs at, read back by the trim procedure
+btemp trim_temp 0 v=temper
+rtemp trim_temp 0 1meg

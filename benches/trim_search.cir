@@ -3,16 +3,21 @@
 * stops at the highest code below the target. Normal mode then keeps the nearest of that code and
 * its two neighbours. delta_mv is VOUT less the filter's input (the core's divider tap), the
 * filter's own offset. Loop state is kept in variables, because each op starts a new plot.
+* Every reset reloads the deck's .temp, the corner's temperature, so the trim temperature is set
+* again after each one, and each operating point prints the temperature it ran at.
 .control
 set num_threads=1
-option temp=27
 set target = 1.2
+set trim_temp = 27
 
 * UNTRIMMED, MID CODE, NORMAL MODE
 alterparam mode=0
 alterparam code=32
 reset
+option temp=$trim_temp
 op
+let temp_now = v(trim_temp)
+echo "trim_temp_c = $&temp_now"
 let untrimmed = (v(VOUT) - $target)*1e3
 set untrimmed_mv = "$&untrimmed"
 
@@ -25,7 +30,10 @@ while $bit >= 1
   set try = "$&next"
   alterparam code = $try
   reset
+  option temp=$trim_temp
   op
+  let temp_now = v(trim_temp)
+  echo "trim_temp_c = $&temp_now"
   if v(VOUT) <= $target
     set code = $try
   end
@@ -36,7 +44,10 @@ end
 * NEARER OF THE CODE AND THE ONE ABOVE
 alterparam code = $code
 reset
+option temp=$trim_temp
 op
+let temp_now = v(trim_temp)
+echo "trim_temp_c = $&temp_now"
 let err_here = abs(v(VOUT) - $target)
 set err_found = "$&err_here"
 set code_found = $code
@@ -45,7 +56,10 @@ if $code < 63
   set up = "$&next"
   alterparam code = $up
   reset
+  option temp=$trim_temp
   op
+  let temp_now = v(trim_temp)
+  echo "trim_temp_c = $&temp_now"
   let err_up = abs(v(VOUT) - $target)
   if err_up < $err_found
     set code_found = $up
@@ -72,7 +86,10 @@ set last = "$&last"
 while $try <= $last
   alterparam code = $try
   reset
+  option temp=$trim_temp
   op
+  let temp_now = v(trim_temp)
+  echo "trim_temp_c = $&temp_now"
   let err = abs(v(VOUT) - $target)
   if err < $best
     let signed = 1e3*(v(VOUT) - $target)

@@ -8,8 +8,7 @@ xloop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE vre
 .subckt tupref_loop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE amp_out vref
 
 * BANDGAP LOOP
-xcore VDD VSS vref va vb vtap TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] tupref_core
-xamp VDD VSS va vb amp_out bias_amp tupref_amp
+xcore VDD VSS vref amp_out va bias_amp vtap TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] tupref_core
 xstartup VDD VSS vref va bias_amp tupref_startup
 
 * BIAS AND FILTER
@@ -30,9 +29,9 @@ xrc2 bias_pc_middle bias_pc_filtered VDD tupref_rm
 
 * ESTIMATED WIRE LOADS
 * Routing between the blocks, about 0.1 fF/um of met1 and met2 over the estimated run lengths.
+* Wires inside the drawn core come from its extraction; va here is only its run to the start-up.
 cw_vref vref VSS 60f
-cw_va va VSS 20f
-cw_vb vb VSS 20f
+cw_va va VSS 10f
 cw_vtap vtap VSS 20f
 cw_bias_amp bias_amp VSS 30f
 cw_bias_p bias_p VSS 30f

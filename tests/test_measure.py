@@ -408,6 +408,49 @@ class LoopGainTest(unittest.TestCase):
 
 # NGSPICE DECK OF THE LOOP
 
+class GainMarginTest(unittest.TestCase):
+    """Three equal poles: the phase reaches -180 deg at p*sqrt(3), where |T| is A/8."""
+
+    FREQS = [10 ** (exponent / 40) for exponent in range(0, 321)]
+
+    @staticmethod
+    def three_poles(gain, pole_hz, freqs):
+        return [gain / (1 + 1j * f / pole_hz) ** 3 for f in freqs]
+
+    def test_known_answer(self):
+        loop = self.three_poles(2.0, 1e3, self.FREQS)
+        self.assertAlmostEqual(measure.gain_margin_db(self.FREQS, loop), 20 * math.log10(4), delta=0.05)
+
+    def test_any_order(self):
+        loop = self.three_poles(2.0, 1e3, self.FREQS)
+        known = measure.gain_margin_db(self.FREQS, loop)
+        for freqs, gains in reorderings(self.FREQS, loop):
+            self.assertAlmostEqual(measure.gain_margin_db(freqs, gains), known, delta=1e-9)
+
+    def test_double_gain_is_caught(self):
+        loop = self.three_poles(4.0, 1e3, self.FREQS)
+        self.assertAlmostEqual(measure.gain_margin_db(self.FREQS, loop), 20 * math.log10(2), delta=0.05)
+
+    def test_unstable_loop_is_negative(self):
+        loop = self.three_poles(16.0, 1e3, self.FREQS)
+        self.assertAlmostEqual(measure.gain_margin_db(self.FREQS, loop), -20 * math.log10(2), delta=0.05)
+
+    def test_no_phase_crossing(self):
+        loop = [2.0 / (1 + 1j * f / 1e3) for f in self.FREQS]
+        with self.assertRaises(ValueError):
+            measure.gain_margin_db(self.FREQS, loop)
+
+    def test_swapped_sign_is_refused(self):
+        loop = [-value for value in self.three_poles(2.0, 1e3, self.FREQS)]
+        with self.assertRaises(ValueError):
+            measure.gain_margin_db(self.FREQS, loop)
+
+    def test_garbled(self):
+        for freqs, values in GARBLED_REAL:
+            with self.assertRaises((ValueError, TypeError)):
+                measure.gain_margin_db(freqs, [complex(v) if isinstance(v, float) else v for v in values])
+
+
 class KnownLoopDeckTest(unittest.TestCase):
 
     @classmethod

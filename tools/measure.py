@@ -344,6 +344,44 @@ def unity_crossings(freqs_hz, loop_gain):
     return crossings
 
 
+def gain_margin_db(freqs_hz, loop_gain):
+    """Gain margin in dB: the smallest -20 log10 |T| over every frequency
+    where the phase of T, followed continuously as in unity_crossings,
+    passes -180 deg (or -540, ...). A crossing where |T| is still above 1
+    gives a negative margin. |T| and frequency are interpolated linearly in
+    phase and log f between the two points around each crossing.
+    """
+    freqs = _real_list("freqs_hz", freqs_hz)
+    gains = _complex_list("loop_gain", loop_gain)
+    freqs, gains = _sorted_curve("freqs_hz", freqs, "loop_gain", gains)
+    _positive("freqs_hz", freqs)
+    for value in gains:
+        if value == 0:
+            raise ValueError("loop gain is zero at some point")
+    phase = [cmath.phase(gains[0])]
+    if abs(phase[0]) >= math.pi / 2:
+        raise ValueError(
+            f"phase of T at the lowest frequency is {math.degrees(phase[0]):.1f} deg: "
+            "positive feedback or a swapped sign")
+    for index in range(1, len(gains)):
+        phase.append(phase[-1] + cmath.phase(gains[index] / gains[index - 1]))
+
+    margins = []
+    for index in range(1, len(gains)):
+        turns1 = math.floor((phase[index - 1] + math.pi) / (2 * math.pi))
+        turns2 = math.floor((phase[index] + math.pi) / (2 * math.pi))
+        if turns1 == turns2:
+            continue
+        edge = (max(turns1, turns2)) * 2 * math.pi - math.pi
+        fraction = (edge - phase[index - 1]) / (phase[index] - phase[index - 1])
+        log_gain = (math.log(abs(gains[index - 1]))
+                    + fraction * (math.log(abs(gains[index])) - math.log(abs(gains[index - 1]))))
+        margins.append(-20.0 * log_gain / math.log(10.0))
+    if not margins:
+        raise ValueError(f"the phase of T never reaches -180 deg up to {freqs[-1]:.6g} Hz")
+    return min(margins)
+
+
 def worst_crossing(freqs_hz, loop_gain):
     """(f_hz, margin_deg) of the unity crossing with the smallest margin."""
     return min(unity_crossings(freqs_hz, loop_gain), key=lambda crossing: crossing[1])

@@ -3,7 +3,6 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-spice_sym_def="** tupref_amp is netlisted as a leaf cell of its own"
 }
 V {}
 S {}
