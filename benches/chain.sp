@@ -25,6 +25,8 @@ rmode mode_src TRIM_MODE 1k
 xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
 cload VOUT 0 2p
 
+* Trapezoidal integration rings from step to step after a logic edge
+.option method=gear
 .save v(VOUT) i(vsupply) v(xdut.vref)
 .control
 set num_threads=1

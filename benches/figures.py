@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure  # noqa: E402
 
 BAND_LOW_HZ, BAND_HIGH_HZ = 10.0, 100e3
+MACRO = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "tupref.sp")
 TRIMMED_MAX_MV = 3.0
 CONVERGED_MAX_MV = 2.0
 
@@ -29,6 +30,19 @@ def only_vector(name):
     return scale, vectors[0][1]
 
 
+def rm_instances():
+    """Instance names, lower case, of the tupref_rm cells in the macro."""
+    names = set()
+    with open(MACRO) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0][0] in "xX" and words[-1] == "tupref_rm":
+                names.add(words[0].lower())
+    if not names:
+        raise ValueError(f"{MACRO}: no tupref_rm instances")
+    return names
+
+
 # BENCHES
 
 def settle():
@@ -36,7 +50,8 @@ def settle():
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, vref = only_vector("settle.txt")
     t0 = tramp * 1.62 / vdd
-    return [("settle_us", 1e6 * measure.settle_time(time, vref, t0, 0.01))]
+    # The final VREF shows the mismatch draw of a sample whose settling time is zero.
+    return [("settle_us", 1e6 * measure.settle_time(time, vref, t0, 0.01)), ("vref_v", vref[-1])]
 
 
 def stability():
@@ -68,11 +83,16 @@ def noise():
     devices = [name for name in values
                if not any(name != other and name.startswith(other) and name[len(other)] in "._"
                           for other in values)]
-    # The strips of a tupref_rm netlist add up, in power, to that cell's one contribution.
+    # The strips of a tupref_rm cell add up, in power, to that cell's one contribution. The cells
+    # are found by their instance path; the kit's own resistors also carry xr<n>.rbody names.
+    rm_cells = rm_instances()
     power = {}
     for name in devices:
         strip = re.match(r"r\.(.+)\.xr\d+\.r(body|end1|end2)$", name)
-        instance = strip[1] if strip else re.sub(r"\.[a-z]sky130_fd_pr__\S+$", "", re.sub(r"^[a-z]\.", "", name))
+        if strip and strip[1].rsplit(".", 1)[-1] in rm_cells:
+            instance = strip[1]
+        else:
+            instance = re.sub(r"\.[a-z]sky130_fd_pr__\S+$", "", re.sub(r"^[a-z]\.", "", name))
         power[instance] = power.get(instance, 0.0) + values[name] ** 2
     for instance in sorted(power, key=power.get, reverse=True)[:5]:
         print(f"contributor {instance}: {1e6 * math.sqrt(power[instance]):.2f} uV rms")

@@ -7,6 +7,8 @@ vmode mode_src 0 0
 rmode mode_src TRIM_MODE 1k
 xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
 cload VOUT 0 2p
+* Trapezoidal integration rings from step to step after a logic edge
+.option method=gear
 .save v(xdut.vref)
 .tran 0.1u {tramp+400u} 0 1u
 .control
