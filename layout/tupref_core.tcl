@@ -1,0 +1,431 @@
+# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/tupref_core.tcl
+# Coordinates are in um, on the 5 nm grid.
+
+# DRAWING HELPERS
+proc snapped {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [snapped [expr {min($x1, $x2)}]]
+    set right [snapped [expr {max($x1, $x2)}]]
+    set bottom [snapped [expr {min($y1, $y2)}]]
+    set top [snapped [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc cut_box {x y width height} {
+    set left [snapped [expr {$x - $width / 2.0}]]
+    set bottom [snapped [expr {$y - $height / 2.0}]]
+    set right [snapped [expr {$left + $width}]]
+    set top [snapped [expr {$bottom + $height}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+}
+
+# One cut of each kind, centred at x y; a longer cut where height is given
+proc mcon {x y {width 0.17} {height 0.17}} {
+    cut_box $x $y $width $height
+    sky130::mcon_draw
+}
+
+proc via1 {x y {width 0.26} {height 0.26}} {
+    cut_box $x $y $width $height
+    sky130::via1_draw
+}
+
+proc via2 {x y {width 0.28} {height 0.28}} {
+    cut_box $x $y $width $height
+    sky130::via2_draw
+}
+
+proc via3 {x y {width 0.32} {height 0.32}} {
+    cut_box $x $y $width $height
+    sky130::via3_draw
+}
+
+# Via stack from metal1 up to metal3, with landing pads wide enough for the wires
+proc stack13 {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc stack12 {x y} {
+    via1 $x $y
+}
+
+# Substrate ring (p-tap, li only) on the centre lines of the given box
+proc substrate_ring {x1 y1 x2 y2} {
+    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
+    sky130::subconn_guard_draw
+}
+
+# Metal1 over a stretch of a li ring, with contacts every micron
+proc ring_tap {x1 y1 x2 y2} {
+    if {abs($x2 - $x1) > abs($y2 - $y1)} {
+        set y $y1
+        for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.3} {set x [expr {$x + 1.0}]} {
+            mcon $x $y
+        }
+        hwire metal1 $x1 $x2 $y 0.26
+    } else {
+        set x $x1
+        for {set y [expr {$y1 + 0.5}]} {$y < $y2 - 0.3} {set y [expr {$y + 1.0}]} {
+            mcon $x $y
+        }
+        vwire metal1 $x $y1 $y2 0.26
+    }
+}
+
+# KIT DEVICES
+# Each distinct device is generated once and placed as often as needed.
+array set generated {}
+set generated_cells {}
+
+proc device {type params} {
+    global generated generated_cells
+    set key "$type $params"
+    if {![info exists generated($key)]} {
+        set merged [sky130::${type}_check [dict merge [sky130::${type}_defaults] $params]]
+        set generated($key) [magic::gencell_makecell sky130::$type {*}$merged]
+        lappend generated_cells $generated($key)
+    }
+    return $generated($key)
+}
+
+# Place a cell with its origin at x y
+proc place {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [snapped $x]um [snapped $y]um
+    identify $name
+}
+
+# A strip of res_high_po whose lower contact starts at y_bottom; returns the pad centres
+proc resistor {name width length x y_bottom} {
+    set type [expr {$width < 1.0 ? "sky130_fd_pr__res_high_po_0p35" : "sky130_fd_pr__res_high_po_1p41"}]
+    set cell [device $type [list w $width l $length nx 1 guard 0]]
+    place $cell $name $x [expr {$y_bottom + $length / 2.0 + 2.08}]
+    return [list [expr {$y_bottom + 1.0825}] [expr {$y_bottom + $length + 3.0775}]]
+}
+
+# Join pads of neighbouring strips with metal1; pads are 2.105 um tall and narrower than the strip
+proc pad_bar {x1 x2 y width} {
+    set half [expr {$width / 2.0 - 0.05}]
+    rect metal1 [expr {$x1 - $half}] [expr {$y - 1.0525}] [expr {$x2 + $half}] [expr {$y + 1.0525}]
+}
+
+load tupref_core
+box values 0 0 0 0
+
+# FLOORPLAN
+set pitch_wide 1.89
+set pitch_narrow 0.83
+set y_strips 40.0
+set x_trim 10.0
+set x_branch [expr {$x_trim + 27 * $pitch_wide}]
+set x_divider [expr {$x_branch + 30 * $pitch_wide}]
+
+# TRIM STRING
+# The 21 units of 3.07k lie in one row in string order between two dummies; R0 ends the row.
+set unit 12.10
+proc trim_x {index} {
+    global x_trim pitch_wide
+    return [expr {$x_trim + $index * $pitch_wide}]
+}
+set index 0
+foreach name {dummy_trim_0 XRb0a XRb0b XRb0c XRb0d XRb1a XRb1b XRb2 XRb3a XRb3b XRb4a XRb4b XRb4c XRb4d
+        XRb5a XRb5b XRb5c XRb5d XRb5e XRb5f XRb5g XRb5h dummy_trim_1} {
+    resistor $name 1.41 $unit [trim_x $index] $y_strips
+    incr index
+}
+set trim_bottom [expr {$y_strips + 1.0825}]
+set trim_top [expr {$y_strips + $unit + 3.0775}]
+resistor XR0 1.41 67.7 [trim_x 23] $y_strips
+set r0_top [expr {$y_strips + 67.7 + 3.0775}]
+
+# parallel units share a bar, series units turn at alternate ends
+foreach {first last} {1 6  7 8  9 10  11 12  13 14  15 16  17 18  19 20  21 21  23 23} {
+    pad_bar [trim_x $first] [trim_x $last] $trim_bottom 1.41
+}
+foreach {first last} {1 4  5 7  8 9  10 11  12 13  14 15  16 17  18 19  20 21} {
+    pad_bar [trim_x $first] [trim_x $last] $trim_top 1.41
+}
+
+set trim_ring [list [expr {[trim_x 0] - 1.79}] [expr {$y_strips - 1.085}] \
+    [expr {[trim_x 23] + 1.79}] [expr {$r0_top + 2.15}]]
+substrate_ring {*}$trim_ring
+
+# dummies to the ring
+lassign $trim_ring ring_left ring_bottom ring_right ring_top
+ring_tap $ring_left $ring_bottom $ring_left [expr {$trim_top + 2}]
+foreach y [list $trim_bottom $trim_top] {
+    rect metal1 $ring_left [expr {$y - 0.95}] [trim_x 0] [expr {$y + 0.95}]
+}
+set x [trim_x 22]
+ring_tap [expr {$x - 0.6}] $ring_bottom [expr {$x + 0.6}] $ring_bottom
+vwire metal1 $x $ring_bottom $trim_bottom 0.4
+vwire metal1 $x $trim_bottom $trim_top 0.4
+
+# TAP CHANNEL
+# Seven metal2 tracks under the string carry VREF and the taps to the switches below.
+set channel {vref 34.4 tap1 33.6 tap2 32.8 tap3 32.0 tap4 31.2 tap5 30.4 tap6 29.6}
+proc track {net} {
+    global channel
+    return [dict get $channel $net]
+}
+foreach {net x} [list tap1 [trim_x 3.5] tap3 [trim_x 7.5] tap4 [trim_x 9.5] tap5 [trim_x 13.5] \
+        tap6 [trim_x 21] tap6 [trim_x 23]] {
+    vwire metal1 $x [track $net] $trim_bottom 0.4
+    via1 $x [track $net]
+}
+# vref and tap2 leave the top of the string to the left, then down on metal3
+set x_vref_riser [expr {$ring_left - 2.0}]
+set x_tap2_riser [expr {$ring_left - 3.0}]
+foreach {net x y x_riser} [list vref [trim_x 2.5] [expr {$trim_top + 3.0}] $x_vref_riser \
+        tap2 [trim_x 6] [expr {$trim_top + 4.0}] $x_tap2_riser] {
+    vwire metal1 $x $trim_top $y 0.4
+    via1 $x $y
+    hwire metal2 $x_riser $x $y 0.4
+    via2 $x_riser $y
+    vwire metal3 $x_riser [track $net] $y 0.4
+    via2 $x_riser [track $net]
+}
+
+# BRANCH RESISTORS
+# R1a and R1b in twelve strips each, interleaved, with R2's two strips in the middle and a dummy
+# at each end: the three share one centroid and one gradient.
+set branch_length 81.95
+set r2_length 81.45
+proc branch_x {index} {
+    global x_branch pitch_wide
+    return [expr {$x_branch + $index * $pitch_wide}]
+}
+set r1a_strips {1 3 5 7 9 11 16 18 20 22 24 26}
+set r1b_strips {2 4 6 8 10 12 15 17 19 21 23 25}
+set count 1
+foreach index $r1a_strips {
+    resistor XR1a_$count 1.41 $branch_length [branch_x $index] $y_strips
+    incr count
+}
+set count 1
+foreach index $r1b_strips {
+    resistor XR1b_$count 1.41 $branch_length [branch_x $index] $y_strips
+    incr count
+}
+resistor XR2_1 1.41 $r2_length [branch_x 13] $y_strips
+resistor XR2_2 1.41 $r2_length [branch_x 14] $y_strips
+resistor dummy_branch_0 1.41 $branch_length [branch_x 0] $y_strips
+resistor dummy_branch_1 1.41 $branch_length [branch_x 27] $y_strips
+set branch_bottom [expr {$y_strips + 1.0825}]
+set branch_top [expr {$y_strips + $branch_length + 3.0775}]
+set r2_top [expr {$y_strips + $r2_length + 3.0775}]
+
+set branch_ring [list [expr {[branch_x 0] - 1.79}] [expr {$y_strips - 1.085}] \
+    [expr {[branch_x 27] + 1.79}] [expr {$y_strips + $branch_length + 4.16 + 1.085}]]
+substrate_ring {*}$branch_ring
+lassign $branch_ring ring_left ring_bottom ring_right ring_top
+foreach {x_ring x_pad} [list $ring_left [branch_x 0] $ring_right [branch_x 27]] {
+    ring_tap $x_ring [expr {$ring_bottom + 1}] $x_ring [expr {$ring_top - 1}]
+    foreach y [list $branch_bottom $branch_top] {
+        rect metal1 $x_ring [expr {$y - 0.95}] $x_pad [expr {$y + 0.95}]
+    }
+}
+
+# hop tracks: each chain turns at alternate ends, R1a on the inner track, R1b on the outer
+set hop_a_bottom [expr {$y_strips - 2.0}]
+set hop_b_bottom [expr {$y_strips - 2.8}]
+set hop_a_top [expr {$y_strips + $branch_length + 6.2}]
+set hop_b_top [expr {$hop_a_top + 0.8}]
+set vb_track [expr {$hop_a_top + 1.6}]
+set vtop_track [expr {$hop_a_top + 2.4}]
+proc hop {from to y_pad y_track} {
+    global pitch_wide
+    foreach x [list [branch_x $from] [branch_x $to]] {
+        vwire metal1 $x $y_pad $y_track 0.4
+        via1 $x $y_track
+    }
+    hwire metal2 [branch_x $from] [branch_x $to] $y_track 0.4
+}
+foreach strips [list $r1a_strips $r1b_strips] y_bottom [list $hop_a_bottom $hop_b_bottom] \
+        y_top [list $hop_a_top $hop_b_top] {
+    for {set k 0} {$k < 11} {incr k} {
+        set from [lindex $strips $k]
+        set to [lindex $strips [expr {$k + 1}]]
+        if {$k % 2 == 0} {
+            hop $from $to $branch_bottom $y_bottom
+        } else {
+            hop $from $to $branch_top $y_top
+        }
+    }
+}
+pad_bar [branch_x 13] [branch_x 14] $branch_bottom 1.41
+pad_bar [branch_x 1] [branch_x 2] $branch_top 1.41
+hop 13 25 $r2_top $vb_track
+
+# R0 reaches vtop over its own track
+set x [expr {[branch_x 1.5]}]
+vwire metal1 $x $branch_top $vtop_track 0.4
+via1 $x $vtop_track
+vwire metal1 [trim_x 23] $r0_top $vtop_track 0.4
+via1 [trim_x 23] $vtop_track
+hwire metal2 [trim_x 23] $x $vtop_track 0.4
+
+# OUTPUT DIVIDER
+# Rt and the thirty strips of the bottom leg in one row between dummies, turning at alternate ends.
+set divider_length 79.23
+proc divider_x {index} {
+    global x_divider pitch_narrow
+    return [expr {$x_divider + $index * $pitch_narrow}]
+}
+resistor dummy_divider_0 0.35 $divider_length [divider_x 0] $y_strips
+resistor XRt 0.35 40 [divider_x 1] $y_strips
+set index 2
+for {set leg 1} {$leg <= 6} {incr leg} {
+    for {set strip 1} {$strip <= 5} {incr strip} {
+        resistor XRd${leg}_$strip 0.35 $divider_length [divider_x $index] $y_strips
+        incr index
+    }
+}
+resistor dummy_divider_1 0.35 $divider_length [divider_x 32] $y_strips
+set divider_bottom [expr {$y_strips + 1.0825}]
+set divider_top [expr {$y_strips + $divider_length + 3.0775}]
+set rt_top [expr {$y_strips + 40 + 3.0775}]
+for {set index 1} {$index <= 31} {incr index 2} {
+    pad_bar [divider_x $index] [divider_x [expr {$index + 1}]] $divider_bottom 0.35
+}
+for {set index 2} {$index <= 30} {incr index 2} {
+    pad_bar [divider_x $index] [divider_x [expr {$index + 1}]] $divider_top 0.35
+}
+set divider_ring [list [expr {[divider_x 0] - 1.26}] [expr {$y_strips - 1.085}] \
+    [expr {[divider_x 32] + 1.26}] [expr {$y_strips + $divider_length + 4.16 + 1.085}]]
+substrate_ring {*}$divider_ring
+lassign $divider_ring ring_left ring_bottom ring_right ring_top
+foreach {x_ring x_pad} [list $ring_left [divider_x 0] $ring_right [divider_x 32]] {
+    ring_tap $x_ring [expr {$ring_bottom + 1}] $x_ring [expr {$ring_top - 1}]
+    foreach y [list $divider_bottom $divider_top] {
+        rect metal1 $x_ring [expr {$y - 0.95}] $x_pad [expr {$y + 0.95}]
+    }
+}
+# vref from the top of Rt down the right side to its track
+set x_vref_drop [expr {$ring_right + 2.0}]
+set y [expr {$ring_top + 1.5}]
+vwire metal1 [divider_x 1] $rt_top $y 0.4
+via1 [divider_x 1] $y
+hwire metal2 [divider_x 1] $x_vref_drop $y 0.4
+via2 $x_vref_drop $y
+vwire metal3 $x_vref_drop [track vref] $y 0.4
+via2 $x_vref_drop [track vref]
+# vtap leaves at the bottom
+set vtap_x [expr {[divider_x 1.5]}]
+set vtap_y [expr {$y_strips - 3.0}]
+vwire metal1 $vtap_x $vtap_y $divider_bottom 0.4
+
+# PNP ARRAY
+# Q1 in the centre of a 3x3 common-centroid block with the eight units of Q8 round it, and a ring
+# of dummies round the block so every active unit sees the same neighbours.
+set pnp sky130_fd_pr__rf_pnp_05v5_W0p68L0p68
+set pnp_pitch 3.72
+set x_pnp [expr {[branch_x 13.5] - 2.5 * $pnp_pitch - 0.13}]
+set y_pnp [expr {$vtop_track + 6.0}]
+proc pnp_origin {column row} {
+    global x_pnp y_pnp pnp_pitch
+    return [list [expr {$x_pnp + $column * $pnp_pitch}] [expr {$y_pnp + $row * $pnp_pitch}]]
+}
+proc emitter {column row} {
+    lassign [pnp_origin $column $row] x y
+    return [list [expr {$x + 1.99}] [expr {$y + 1.99}]]
+}
+set q8_count 0
+set dummy_count 0
+foreach row {0 1 2 3 4} {
+    foreach column {0 1 2 3 4} {
+        lassign [pnp_origin $column $row] x y
+        set active [expr {$row >= 1 && $row <= 3 && $column >= 1 && $column <= 3}]
+        if {$row == 2 && $column == 2} {
+            set name XQ1
+        } elseif {$active} {
+            set name XQ8[string index abcdefgh $q8_count]
+            incr q8_count
+        } else {
+            set name dummy_pnp_$dummy_count
+            incr dummy_count
+        }
+        place $pnp $name $x $y
+        # base to collector: every base is vss
+        rect locali [expr {$x + 0.5}] [expr {$y + 1.8}] [expr {$x + 1.1}] [expr {$y + 2.2}]
+        if {!$active} {
+            # dummy emitter to base
+            rect locali [expr {$x + 1.2}] [expr {$y + 1.8}] [expr {$x + 1.7}] [expr {$y + 2.2}]
+        }
+    }
+}
+set pnp_size [expr {4 * $pnp_pitch + 3.98}]
+set pnp_ring [list [expr {$x_pnp - 1.0}] [expr {$y_pnp - 1.0}] \
+    [expr {$x_pnp + $pnp_size + 1.0}] [expr {$y_pnp + $pnp_size + 1.0}]]
+substrate_ring {*}$pnp_ring
+lassign $pnp_ring ring_left ring_bottom ring_right ring_top
+# the dummies' collectors meet the ring on li
+foreach side {0 1 2 3} {
+    set x [expr {$x_pnp + $pnp_size / 2.0}]
+    set y [expr {$y_pnp + $pnp_size / 2.0}]
+    switch $side {
+        0 { rect locali [expr {$ring_left}] [expr {$y - 1}] [expr {$x_pnp + 0.4}] [expr {$y + 1}] }
+        1 { rect locali [expr {$x_pnp + $pnp_size - 0.4}] [expr {$y - 1}] $ring_right [expr {$y + 1}] }
+        2 { rect locali [expr {$x - 1}] $ring_bottom [expr {$x + 1}] [expr {$y_pnp + 0.4}] }
+        3 { rect locali [expr {$x - 1}] [expr {$y_pnp + $pnp_size - 0.4}] [expr {$x + 1}] $ring_top }
+    }
+}
+ring_tap $ring_left [expr {$ring_bottom + 1}] $ring_left [expr {$ring_top - 1}]
+ring_tap $ring_right [expr {$ring_bottom + 1}] $ring_right [expr {$ring_top - 1}]
+
+# emitters: rows 1 and 3 and the side units of row 2 on metal2, joined by metal3 columns
+foreach row {1 2 3} {
+    foreach column {1 2 3} {
+        lassign [emitter $column $row] x y
+        via1 $x $y
+    }
+}
+foreach row {1 3} {
+    lassign [emitter 1 $row] x1 y
+    lassign [emitter 3 $row] x3 y
+    hwire metal2 $x1 $x3 $y 0.4
+}
+set emitter8_y [expr {$y_pnp - 2.5}]
+set va_y [expr {$y_pnp - 3.3}]
+foreach column {1 3} {
+    lassign [emitter $column 1] x y1
+    lassign [emitter $column 3] x y3
+    foreach row {1 2 3} {
+        lassign [emitter $column $row] x y
+        via2 $x $y
+    }
+    vwire metal3 $x $emitter8_y $y3 0.4
+    via2 $x $emitter8_y
+}
+lassign [emitter 1 1] x1
+lassign [emitter 3 1] x3
+hwire metal2 $x1 [branch_x 14] $emitter8_y 0.4
+vwire metal2 [branch_x 14] $emitter8_y [expr {$emitter8_y + 0.2}] 0.4
+vwire metal1 [branch_x 14] $r2_top $emitter8_y 0.4
+via1 [branch_x 14] $emitter8_y
+hwire metal2 $x1 $x3 $emitter8_y 0.4
+# Q1 to va, down to the end of R1a and up to the amplifier
+lassign [emitter 2 2] x_va y
+via2 $x_va $y
+set va_top [expr {$y_pnp + $pnp_size + 3.0}]
+vwire metal3 $x_va $va_y $va_top 0.4
+via2 $x_va $va_y
+hwire metal2 $x_va [branch_x 26] $va_y 0.4
+vwire metal1 [branch_x 26] $branch_top $va_y 0.4
+via1 [branch_x 26] $va_y
