@@ -429,3 +429,257 @@ via2 $x_va $va_y
 hwire metal2 $x_va [branch_x 26] $va_y 0.4
 vwire metal1 [branch_x 26] $branch_top $va_y 0.4
 via1 [branch_x 26] $va_y
+
+# MOS HELPERS
+# Centre lines of a generated device's guard ring, in um about its origin
+proc ring_of {cell} {
+    lassign [cellname property $cell FIXED_BBOX] x1 y1 x2 y2
+    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+}
+
+# Height of a generated device's diffusion centre above its origin; it moves off centre when
+# the gate has contacts on one side only
+proc active_offset {cell} {
+    load $cell
+    select top cell
+    box values {*}[select bbox]
+    select clear
+    select area [expr {[string match *pfet* $cell] ? "pdiff" : "ndiff"}]
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load tupref_core
+    return [expr {($y1 + $y2) / 400.0}]
+}
+
+# A placed MOS: origin, finger pitch, diffusion centre and ring, for the wiring below
+proc mos {name type params x y} {
+    set cell [device $type $params]
+    place $cell $name $x $y
+    set length [dict get $params l]
+    set fingers [dict get $params nf]
+    set centre [expr {$y + [active_offset $cell]}]
+    lassign [ring_of $cell] x1 y1 x2 y2
+    return [dict create x $x y $centre pitch [expr {$length + 0.29}] nf $fingers \
+        w [dict get $params w] l $length \
+        ring [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]]
+}
+
+# x of source/drain strip k (0 .. nf) and of gate k (0 .. nf-1)
+proc strip_x {device k} {
+    return [expr {[dict get $device x] + ($k - [dict get $device nf] / 2.0) * [dict get $device pitch]}]
+}
+proc gate_x {device k} {
+    return [expr {[dict get $device x] + ($k - ([dict get $device nf] - 1) / 2.0) * [dict get $device pitch]}]
+}
+
+# y of the gate contacts above (side 1) or below (side -1) the channel
+proc gate_y {device side} {
+    set reach [expr {[string match *pfet* [dict get $device type]] ? 0.32 : 0.275}]
+    return [expr {[dict get $device y] + $side * ([dict get $device w] / 2.0 + $reach)}]
+}
+
+# Bar over all gate contacts on one side
+proc gate_bar {device side} {
+    set half [expr {([dict get $device l] - 0.04) / 2.0}]
+    set y [gate_y $device $side]
+    rect metal1 [expr {[gate_x $device 0] - $half}] [expr {$y - 0.115}] \
+        [expr {[gate_x $device [expr {[dict get $device nf] - 1}]] + $half}] [expr {$y + 0.115}]
+}
+
+# Placement helper that also keeps the type for gate_y
+proc place_mos {name type params x y} {
+    set device [mos $name $type $params $x $y]
+    dict set device type $type
+    return $device
+}
+
+# Via1 on strip k over the given height, centred at y
+proc strip_via {device k y height} {
+    via1 [strip_x $device $k] $y 0.26 $height
+}
+
+# SEGMENT SWITCHES
+# One row, each switch in its own ring with the rings 0.6 um apart so the wells merge; the ring's
+# top side is the vdd rail. Even strips go to the upper strap, odd strips to the lower.
+set switch_list {XS0a 64 tap1 vref  XS0b 64 tap1 vref  XS1 64 tap1 tap2  XS2 32 tap3 tap2
+    XS3 16 tap3 tap4  XS4 8 tap5 tap4  XS5 4 tap5 tap6}
+set switch_params {w 9 l 0.35 topc 0 botc 1 viagt 100}
+set switch_ring_top 27.6
+set x_next [expr {$x_trim - 3.0}]
+set switches {}
+set drop_x {}
+foreach {name fingers upper lower} $switch_list {
+    set params [dict merge $switch_params [list nf $fingers]]
+    set cell [device sky130_fd_pr__pfet_01v8_lvt $params]
+    lassign [ring_of $cell] x1 y1 x2 y2
+    set x [expr {$x_next - $x1}]
+    set device [place_mos $name sky130_fd_pr__pfet_01v8_lvt $params $x [expr {$switch_ring_top - $y2}]]
+    set x_next [expr {$x + $x2 + 0.6}]
+    set y [dict get $device y]
+    set upper_y [expr {$y + 2.3}]
+    set lower_y [expr {$y - 2.3}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        strip_via $device $k [expr {$k % 2 == 0 ? $upper_y : $lower_y}] 2.6
+    }
+    hwire metal2 [strip_x $device 0] [strip_x $device $fingers] $upper_y 3.0
+    hwire metal2 [strip_x $device 1] [strip_x $device [expr {$fingers - 1}]] $lower_y 3.0
+    gate_bar $device -1
+    # drops from the channel every 8 um or so
+    set span [expr {[strip_x $device $fingers] - [strip_x $device 0]}]
+    set drops [expr {max(1, int($span / 8.0))}]
+    for {set d 0} {$d < $drops} {incr d} {
+        set x_drop [expr {[strip_x $device 0] + ($d + 0.5) * $span / $drops}]
+        foreach {net y_strap offset} [list $upper $upper_y -0.6 $lower $lower_y 0.6] {
+            set xd [expr {$x_drop + $offset}]
+            vwire metal3 $xd $y_strap [track $net] 0.4
+            via2 $xd $y_strap
+            via2 $xd [track $net]
+            lappend drop_x $xd
+        }
+    }
+    dict set device upper $upper
+    dict set device lower $lower
+    lappend switches $device
+}
+set switch_right [expr {$x_next - 0.6}]
+lassign [dict get [lindex $switches 0] ring] sw_left sw_bottom
+hwire metal1 $sw_left $switch_right $switch_ring_top 0.23
+rect nwell [expr {$sw_left - 0.3}] [expr {$sw_bottom - 0.3}] [expr {$switch_right + 0.3}] [expr {$switch_ring_top + 0.3}]
+# S0a and S0b are both bit 0
+set gate_y_switch [gate_y [lindex $switches 0] -1]
+hwire metal1 [strip_x [lindex $switches 0] 1] [strip_x [lindex $switches 1] 63] $gate_y_switch 0.23
+
+# channel tracks span every riser and drop
+set channel_left [expr {$x_tap2_riser - 0.3}]
+set channel_right [expr {max($x_vref_drop, [tcl::mathfunc::max {*}$drop_x]) + 0.3}]
+foreach {net y} $channel {
+    hwire metal2 $channel_left $channel_right $y 0.4
+}
+
+# TRIM INPUT BUFFERS
+# One column pair for each bit: the input inverter on the left, the output inverter on the right,
+# PMOS in the upper row and NMOS in the lower. Sources run down to the ring's metal1, which is
+# the row's supply rail; outputs leave on metal2, inverse on a metal3 riser between the columns
+# and the switch gate on a metal3 riser right of the pair.
+set buffer_pitch 10.0
+set x_buffers [expr {$x_trim + 2.0}]
+set p_rail 7.0
+set n_rail 2.0
+set gate_tracks {}
+for {set bit 0} {$bit < 6} {incr bit} {
+    lappend gate_tracks [expr {16.3 - 0.7 * $bit}]
+}
+
+proc small_mos {name type params x rail} {
+    set cell [device $type $params]
+    lassign [ring_of $cell] x1 y1 x2 y2
+    return [place_mos $name $type $params $x [expr {$rail - $y1}]]
+}
+
+# gate contact above the ring, on metal2
+proc gate_riser {device} {
+    set x [dict get $device x]
+    set y_top [expr {[lindex [dict get $device ring] 3] + 0.55}]
+    vwire metal1 $x [gate_y $device 1] $y_top 0.36
+    via1 $x $y_top
+    return $y_top
+}
+
+# left strip down to the ring's metal1
+proc source_to_rail {device} {
+    set x [strip_x $device 0]
+    vwire metal1 $x [lindex [dict get $device ring] 1] [dict get $device y] 0.23
+}
+
+set buffer_devices {}
+for {set bit 0} {$bit < 6} {incr bit} {
+    set x_in [expr {$x_buffers + $bit * $buffer_pitch}]
+    set x_out [expr {$x_in + 4.5}]
+    set x_inverse [expr {$x_in + 2.6}]
+    set x_gate [expr {$x_in + 6.1}]
+    set pi [small_mos XPi$bit sky130_fd_pr__pfet_01v8_hvt {w 0.42 l 2 nf 1 topc 1 botc 0 viagb 100} $x_in $p_rail]
+    set po [small_mos XPo$bit sky130_fd_pr__pfet_01v8 {w 2 l 0.5 nf 1 topc 1 botc 0 viagb 100} $x_out $p_rail]
+    set ni [small_mos XNi$bit sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 1 topc 1 botc 0 viagb 100} $x_in $n_rail]
+    set no [small_mos XNo$bit sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 topc 1 botc 0 viagb 100} $x_out $n_rail]
+    lappend buffer_devices $pi $po $ni $no
+    foreach device [list $pi $po $ni $no] {
+        source_to_rail $device
+    }
+    # trim input: both gates of the first inverter, down to the pin at the bottom edge
+    set y_pi [gate_riser $pi]
+    set y_ni [gate_riser $ni]
+    vwire metal2 $x_in 0.0 $y_pi 0.2
+    # inverse: right strips of the first inverter, gates of the second
+    set y_po [gate_riser $po]
+    set y_no [gate_riser $no]
+    foreach device [list $pi $ni] {
+        set x [strip_x $device 1]
+        via1 $x [dict get $device y]
+        hwire metal2 $x $x_inverse [dict get $device y] 0.26
+        via2 $x_inverse [dict get $device y]
+    }
+    foreach y [list $y_po $y_no] {
+        hwire metal2 $x_out $x_inverse $y 0.26
+        via2 $x_inverse $y
+    }
+    vwire metal3 $x_inverse [dict get $ni y] $y_po 0.4
+    # switch gate: right strips of the second inverter, up to the gate track
+    set y_track [lindex $gate_tracks $bit]
+    foreach device [list $po $no] {
+        set x [strip_x $device 1]
+        via1 $x [dict get $device y]
+        hwire metal2 $x $x_gate [dict get $device y] 0.26
+        via2 $x_gate [dict get $device y]
+    }
+    vwire metal3 $x_gate [dict get $no y] $y_track 0.4
+    via2 $x_gate $y_track
+    dict set trim_pins $bit $x_in
+    dict set gate_risers $bit $x_gate
+}
+set buffers_right [expr {$x_buffers + 5 * $buffer_pitch + 6.5}]
+hwire metal1 [expr {$x_buffers - 2.0}] $buffers_right $p_rail 0.23
+hwire metal1 [expr {$x_buffers - 2.0}] $buffers_right $n_rail 0.23
+# one well over the PMOS row
+set p_top 0
+foreach device $buffer_devices {
+    if {[string match *pfet* [dict get $device type]]} {
+        set p_top [expr {max($p_top, [lindex [dict get $device ring] 3])}]
+    }
+}
+rect nwell [expr {$x_buffers - 2.3}] [expr {$p_rail - 0.4}] [expr {$buffers_right + 0.3}] [expr {$p_top + 0.4}]
+
+# gate tracks to the switches: bit 0 drives S0a and S0b, then one switch each
+set switch_for_bit {0 2 3 4 5 6}
+for {set bit 0} {$bit < 6} {incr bit} {
+    set device [lindex $switches [lindex $switch_for_bit $bit]]
+    set x_switch [dict get $device x]
+    if {abs($x_switch - [dict get $gate_risers $bit]) < 1.0} {
+        set x_switch [expr {$x_switch + 1.5}]
+    }
+    set y_track [lindex $gate_tracks $bit]
+    hwire metal2 [dict get $gate_risers $bit] $x_switch $y_track 0.4
+    vwire metal1 $x_switch $y_track $gate_y_switch 0.4
+    via1 $x_switch $y_track
+}
+
+# vtap leaves to the right edge on metal2
+set vtap_y [expr {$y_strips - 2.8}]
+via1 $vtap_x $vtap_y
+
+# POWER
+# vdd and vss rise on metal3 at the left edge and meet every rail and ring on the way.
+set x_vdd [expr {min($sw_left - 2.5, $x_buffers - 4.5, $x_tap2_riser - 1.5)}]
+set x_vss [expr {$x_vdd - 2.0}]
+proc rail_to {x_riser y x_rail} {
+    hwire metal1 $x_riser $x_rail $y 0.4
+    stack13 $x_riser $y
+}
+rail_to $x_vdd $switch_ring_top $sw_left
+rail_to $x_vdd $p_rail [expr {$x_buffers - 2.0}]
+rail_to $x_vss $n_rail [expr {$x_buffers - 2.0}]
+# the trim ring's left side, over metal2
+lassign $trim_ring trim_ring_left
+set y [expr {$y_strips + 3.0}]
+via2 $x_vss $y
+hwire metal2 $x_vss $trim_ring_left $y 0.4
+via1 $trim_ring_left $y
