@@ -71,6 +71,13 @@ proc substrate_ring {x1 y1 x2 y2} {
     sky130::subconn_guard_draw
 }
 
+# Horizontal n-tap strip on li, as one side of the kit's guard ring
+proc well_tap_strip {x1 x2 y} {
+    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect nsubdiffcont [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect nsubdiff $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
 # Metal1 over a stretch of a li ring, with contacts every micron
 proc ring_tap {x1 y1 x2 y2} {
     if {abs($x2 - $x1) > abs($y2 - $y1)} {
@@ -431,9 +438,13 @@ vwire metal1 [branch_x 26] $branch_top $va_y 0.4
 via1 [branch_x 26] $va_y
 
 # MOS HELPERS
-# Centre lines of a generated device's guard ring, in um about its origin
+# Centre lines of a generated device's guard ring, in um about its origin (none without a ring)
 proc ring_of {cell} {
-    lassign [cellname property $cell FIXED_BBOX] x1 y1 x2 y2
+    set fixed [cellname property $cell FIXED_BBOX]
+    if {$fixed eq ""} {
+        return {0 0 0 0}
+    }
+    lassign $fixed x1 y1 x2 y2
     return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 
@@ -662,14 +673,311 @@ for {set bit 0} {$bit < 6} {incr bit} {
     via1 $x_switch $y_track
 }
 
+# supply risers at the left edge, drawn with the power below
+set x_vdd [expr {min($sw_left - 2.5, $x_buffers - 4.5, $x_tap2_riser - 1.5)}]
+set x_vss [expr {$x_vdd - 2.0}]
+
+# ERROR AMPLIFIER
+# Sizes as design/tupref_amp.net has them.
+set pair_type sky130_fd_pr__pfet_01v8_lvt
+set pair_l 8
+set pair_w 400
+set pair_nf 40
+set mirror_l 20
+set mirror_w 8.5
+set second_l 20
+set second_w 17.4
+set unit_l 4
+set unit_w 2
+set tail_units 2
+set load_units 13
+set rz_w 1.41
+set rz_l 200
+set cc_side 41
+
+set x_amp [expr {$x_va + 21.5}]
+set bus_tail [expr {$x_amp - 1.8}]
+set bus_first [expr {$x_amp - 0.9}]
+set bus_mirror $x_amp
+set bus_inp [expr {$x_amp + 0.9}]
+set bus_inn [expr {$x_amp + 1.8}]
+
+# MIRROR LOAD
+# The two stacks interleaved, N1a N2a N1b N2b N1c N2c, between two dummies; seven metal2 tracks
+# cross the row and each strip takes a via to its own.
+set mirror_pitch [expr {$mirror_l + 1.5}]
+set y_mirror [expr {$va_top + 8.0}]
+set mirror_params [list w $mirror_w l $mirror_l nf 1 topc 1 botc 0 guard 0]
+set mirror_tracks [dict create vss -3.6 stack2b -2.4 stack1b -1.2 stack2a 0.0 stack1a 1.2 first 2.4 mirror 3.6]
+set mirror_row {dummy_mirror_0 {vss vss} XN1a {mirror stack1a} XN2a {first stack2a} XN1b {stack1a stack1b}
+    XN2b {stack2a stack2b} XN1c {stack1b vss} XN2c {stack2b vss} dummy_mirror_1 {vss vss}}
+set index 0
+set mirror_devices {}
+foreach {name nets} $mirror_row {
+    set x [expr {$x_amp + ($index - 3.5) * $mirror_pitch}]
+    set device [place_mos $name sky130_fd_pr__nfet_01v8 $mirror_params $x $y_mirror]
+    if {$index == 0} {
+        set y_mirror_active [dict get $device y]
+    }
+    foreach k {0 1} net $nets {
+        set y [expr {$y_mirror_active + [dict get $mirror_tracks $net]}]
+        strip_via $device $k $y 0.26
+        dict lappend mirror_strips $net [strip_x $device $k]
+    }
+    lappend mirror_devices $device
+    incr index
+}
+# tracks, with first and mirror reaching their buses in the middle
+dict lappend mirror_strips first $bus_first
+dict lappend mirror_strips mirror $bus_mirror
+dict for {net xs} $mirror_strips {
+    set y [expr {$y_mirror_active + [dict get $mirror_tracks $net]}]
+    hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.4
+}
+# gates: one bar over the six, tied to the diode's drain strip
+set first_device [lindex $mirror_devices 1]
+set last_device [lindex $mirror_devices 6]
+set y_gate [gate_y $first_device 1]
+set x_diode [strip_x $first_device 0]
+rect metal1 [expr {$x_diode - 0.115}] [expr {$y_gate - 0.115}] [expr {[gate_x $last_device 0] + $mirror_l / 2.0 - 0.02}] \
+    [expr {$y_gate + 0.115}]
+rect metal1 [expr {$x_diode - 0.115}] [expr {$y_mirror_active + 4.0}] [expr {$x_diode + 0.115}] $y_gate
+# dummies: gate to strip
+proc dummy_gate {device} {
+    set x [strip_x $device 0]
+    set y [gate_y $device 1]
+    rect metal1 [expr {$x - 0.115}] [expr {[dict get $device y] + [dict get $device w] / 2.0 - 0.3}] \
+        [expr {$x + 0.5}] [expr {$y + 0.115}]
+}
+dummy_gate [lindex $mirror_devices 0]
+dummy_gate [lindex $mirror_devices 7]
+set mirror_ring [list [expr {$x_amp - 3.5 * $mirror_pitch - $mirror_l / 2.0 - 1.5}] \
+    [expr {$y_mirror_active - $mirror_w / 2.0 - 1.2}] \
+    [expr {$x_amp + 3.5 * $mirror_pitch + $mirror_l / 2.0 + 1.5}] [expr {$y_gate + 1.2}]]
+substrate_ring {*}$mirror_ring
+lassign $mirror_ring ring_left ring_bottom ring_right ring_top
+set y [expr {$y_mirror_active + [dict get $mirror_tracks vss]}]
+foreach x_ring [list $ring_left $ring_right] x_strip [list [strip_x [lindex $mirror_devices 0] 0] \
+        [strip_x [lindex $mirror_devices 7] 1]] {
+    ring_tap $x_ring [expr {$ring_bottom + 0.5}] $x_ring [expr {$ring_top - 0.5}]
+    hwire metal2 $x_ring $x_strip $y 0.4
+    via1 $x_ring $y
+}
+set mirror_top $ring_top
+
+# INPUT PAIR
+# A common-centroid quad: each device in two halves on the diagonals, each half two blocks of
+# fingers, with a dummy at both ends of every row. The well is the output, so the pair sits in a
+# ring of its own inside a substrate ring.
+set block_fingers [expr {$pair_nf / 4}]
+set finger_w [expr {double($pair_w) / $pair_nf}]
+set block_params [list w $finger_w l $pair_l nf $block_fingers topc 1 botc 0 guard 0]
+set dummy_params [list w $finger_w l $pair_l nf 1 topc 1 botc 0 guard 0]
+set block_half [expr {$block_fingers / 2.0 * ($pair_l + 0.29) + 0.3}]
+set row_pitch [expr {$finger_w + 4.0}]
+set y_pair [expr {$mirror_top + 4.5 + $finger_w / 2.0}]
+set x_left [expr {$x_amp - 3.0 - $block_half}]
+set x_right [expr {$x_amp + 3.0 + $block_half}]
+set x_dummy_left [expr {$x_left - $block_half - 1.0 - ($pair_l + 0.29) / 2.0}]
+set x_dummy_right [expr {$x_right + $block_half + 1.0 + ($pair_l + 0.29) / 2.0}]
+set pair_rows {0 {XP2 XP1} 1 {XP2 XP1} 2 {XP1 XP2} 3 {XP1 XP2}}
+set block_count 0
+foreach {row devices} $pair_rows {
+    set y [expr {$y_pair + $row * $row_pitch}]
+    foreach name $devices x [list $x_left $x_right] side {left right} {
+        set device [place_mos ${name}_$block_count $pair_type $block_params $x $y]
+        incr block_count
+        set yc [dict get $device y]
+        set fingers $block_fingers
+        set tail_y [expr {$yc + $finger_w / 2.0 - 1.5}]
+        if {$name eq "XP1"} {
+            set drain_y [expr {$yc}]
+            set drain_bus $bus_first
+            set gate_strap [expr {$yc + $finger_w / 2.0 + 1.4}]
+            set gate_bus $bus_inp
+        } else {
+            set drain_y [expr {$yc - $finger_w / 2.0 + 1.5}]
+            set drain_bus $bus_mirror
+            set gate_strap [expr {$yc + $finger_w / 2.0 + 2.2}]
+            set gate_bus $bus_inn
+        }
+        for {set k 0} {$k <= $fingers} {incr k} {
+            strip_via $device $k [expr {$k % 2 == 0 ? $tail_y : $drain_y}] 1.8
+        }
+        set outer [expr {$side eq "left" ? [strip_x $device 0] : [strip_x $device $fingers]}]
+        hwire metal2 $outer $bus_tail $tail_y 2.0
+        hwire metal2 [strip_x $device 1] [strip_x $device [expr {$fingers - 1}]] $drain_y 2.0
+        hwire metal2 $x $drain_bus $drain_y 0.4
+        via2 $bus_tail $tail_y 0.28 1.6
+        via2 $drain_bus $drain_y
+        gate_bar $device 1
+        for {set k 0} {$k < $fingers} {incr k} {
+            vwire metal1 [gate_x $device $k] [gate_y $device 1] $gate_strap 0.36
+            via1 [gate_x $device $k] $gate_strap
+        }
+        set last [gate_x $device [expr {$fingers - 1}]]
+        hwire metal2 [expr {min([gate_x $device 0], $gate_bus)}] [expr {max($last, $gate_bus)}] $gate_strap 0.4
+        via2 $gate_bus $gate_strap
+    }
+    set y_row_top [expr {$y + $finger_w / 2.0 + 2.6}]
+}
+set pair_active_bottom [expr {$y_pair - 0.2 - $finger_w / 2.0}]
+set pair_dummies {}
+foreach row {0 1 2 3} {
+    set y [expr {$y_pair + $row * $row_pitch}]
+    foreach x [list $x_dummy_left $x_dummy_right] side {left right} {
+        set device [place_mos dummy_pair_[llength $pair_dummies] $pair_type $dummy_params $x $y]
+        lappend pair_dummies $device
+        dummy_gate $device
+    }
+}
+# the well ring, on the output; the dummies tie to it
+set well_ring [list [expr {$x_dummy_left - ($pair_l + 0.29) / 2.0 - 1.2}] [expr {$pair_active_bottom - 1.2}] \
+    [expr {$x_dummy_right + ($pair_l + 0.29) / 2.0 + 1.2}] [expr {$y_row_top + 0.8}]]
+lassign $well_ring well_left well_bottom well_right well_top
+box values [snapped $well_left]um [snapped $well_bottom]um [snapped $well_right]um [snapped $well_top]um
+sky130::nwell_draw
+ring_tap $well_left [expr {$well_bottom + 0.5}] $well_left [expr {$well_top - 0.5}]
+ring_tap $well_right [expr {$well_bottom + 0.5}] $well_right [expr {$well_top - 0.5}]
+foreach device $pair_dummies {
+    set yc [dict get $device y]
+    if {[dict get $device x] < $x_amp} {
+        rect metal1 $well_left [expr {$yc - 0.5}] [strip_x $device 1] [expr {$yc + 0.5}]
+    } else {
+        rect metal1 [strip_x $device 0] [expr {$yc - 0.5}] $well_right [expr {$yc + 0.5}]
+    }
+}
+# taps between the rows keep every finger within reach of the well contact
+for {set row 0} {$row < 3} {incr row} {
+    well_tap_strip $well_left $well_right [expr {$y_pair - 0.18 + $row * $row_pitch + $finger_w / 2.0 + 3.3}]
+}
+set pair_ring [list [expr {$well_left - 2.0}] [expr {$well_bottom - 2.0}] [expr {$well_right + 2.0}] \
+    [expr {$well_top + 2.0}]]
+substrate_ring {*}$pair_ring
+lassign $pair_ring pair_ring_left pair_ring_bottom pair_ring_right pair_ring_top
+
+# buses through the pair: down to the mirror row for the drains, and further for the inputs
+set first_exit [expr {$y_row_top + 0.4}]
+foreach x [list $bus_first $bus_mirror] net {first mirror} top [list $first_exit $y_row_top] {
+    set y [expr {$y_mirror_active + [dict get $mirror_tracks $net]}]
+    vwire metal3 $x $y $top 0.4
+    via2 $x $y
+}
+vwire metal3 $bus_inp [expr {$va_top - 0.2}] $y_row_top 0.4
+vwire metal3 $bus_inn $vb_track $y_row_top 0.4
+# va from Q1 and vb from the branch resistors
+set y [expr {$va_top - 0.2}]
+via2 $x_va $y
+hwire metal2 $x_va $bus_inp $y 0.4
+via2 $bus_inp $y
+hwire metal2 [branch_x 25] $bus_inn $vb_track 0.4
+via2 $bus_inn $vb_track
+
+# BIAS UNITS
+# Tail and load share one row of fingers: the first drain strip is the tail's two units, the
+# rest are the load's thirteen; sources run down to the ring's metal1, which is vdd.
+set units [expr {$tail_units + $load_units}]
+set unit_params [list w $unit_w l $unit_l nf $units topc 1 botc 0 viagb 100]
+set unit_cell [device sky130_fd_pr__pfet_01v8 $unit_params]
+lassign [ring_of $unit_cell] x1 y1 x2 y2
+set unit_pitch [expr {$unit_l + 0.29}]
+set x_units [expr {$bus_tail - 1.0 - (1 - $units / 2.0) * $unit_pitch}]
+set y_units [expr {$pair_ring_top + 2.5 - $y1}]
+set bias_units [place_mos XT1 sky130_fd_pr__pfet_01v8 $unit_params $x_units $y_units]
+set yc [dict get $bias_units y]
+for {set k 0} {$k <= $units} {incr k 2} {
+    vwire metal1 [strip_x $bias_units $k] [lindex [dict get $bias_units ring] 1] $yc 0.23
+}
+set tail_y [expr {$yc + 0.45}]
+set out_y [expr {$yc - 0.45}]
+strip_via $bias_units 1 $tail_y 0.26
+hwire metal2 [strip_x $bias_units 1] $bus_tail $tail_y 0.4
+via2 $bus_tail $tail_y
+vwire metal3 $bus_tail $y_pair $tail_y 0.4
+for {set k 3} {$k <= $units} {incr k 2} {
+    strip_via $bias_units $k $out_y 0.26
+}
+set x_out_riser [expr {$pair_ring_right + 3.0}]
+hwire metal2 [strip_x $bias_units 3] $x_out_riser $out_y 0.4
+gate_bar $bias_units 1
+lassign [dict get $bias_units ring] units_left units_bottom units_right units_top
+set bias_y [gate_y $bias_units 1]
+set x_bias_pin [expr {$x_vdd - 3.5}]
+hwire metal1 $x_bias_pin [gate_x $bias_units 0] $bias_y 0.23
+
+# SECOND STAGE
+# N3 beside the bias units, gate contacts below so the gate meets first on its way to Rz.
+set second_params [list w $second_w l $second_l nf 1 topc 0 botc 1 viagt 100]
+set second_cell [device sky130_fd_pr__nfet_01v8 $second_params]
+lassign [ring_of $second_cell] x1 y1 x2 y2
+set second [place_mos XN3 sky130_fd_pr__nfet_01v8 $second_params [expr {$units_right + 2.0 - $x1}] \
+    [expr {$pair_ring_top + 2.5 - $y1}]]
+lassign [dict get $second ring] second_left second_bottom second_right second_top
+set yc [dict get $second y]
+vwire metal1 [strip_x $second 0] $yc $second_top 0.23
+strip_via $second 1 $yc 2.0
+hwire metal2 [strip_x $second 1] $x_out_riser $yc 2.0
+gate_bar $second -1
+set x_gate [dict get $second x]
+vwire metal1 $x_gate $first_exit [gate_y $second -1] 0.4
+via1 $x_gate $first_exit
+
+# COMPENSATION
+# Rz stands at the right edge with first at its top. Cc is four plates of the kit's largest size
+# in parallel, right of the divider, with its top plate led to the foot of Rz.
+set x_rz [expr {$x_out_riser + 3.5}]
+set rz_bottom [expr {$first_exit - $rz_l - 3.0775}]
+resistor XRz $rz_w $rz_l $x_rz $rz_bottom
+vwire metal1 $x_rz [expr {$first_exit - 0.4}] [expr {$first_exit + 0.4}] 0.6
+via1 $x_rz $first_exit
+hwire metal2 $bus_first $x_rz $first_exit 0.4
+via2 $bus_first $first_exit
+set rz_foot [expr {$rz_bottom + 1.0825}]
+
+set cc_plate [expr {$cc_side / 2.0}]
+set cc_cell [device sky130_fd_pr__cap_mim_m3_1 [list w $cc_plate l $cc_plate nx 2 ny 2]]
+set x_cc [expr {$x_vref_drop + 1.8 + $cc_plate + 2.46}]
+set y_cc [expr {$y_strips + $cc_plate + 3.5}]
+place $cc_cell XCc $x_cc $y_cc
+# the array's terminal stubs on metal4 reach both edges: top plates at the column centres,
+# bottom plates at the right of each column
+set cc_edge [expr {$cc_plate + 1.6}]
+set top_stubs [list [expr {$x_cc - $cc_plate / 2.0 - 2.26}] [expr {$x_cc + $cc_plate / 2.0 + 0.8}]]
+set bottom_stubs [list [expr {$x_cc - 0.86}] [expr {$x_cc + $cc_plate + 2.2}]]
+# top plates (zero) below, bottom plates (out) above
+set zero_y [expr {$y_cc - $cc_edge - 0.9}]
+set out_cap_y [expr {$y_cc + $cc_edge + 0.9}]
+foreach x $top_stubs {
+    vwire metal4 $x $zero_y [expr {$y_cc - $cc_edge + 0.2}] 0.52
+}
+foreach x $bottom_stubs {
+    vwire metal4 $x [expr {$y_cc + $cc_edge - 0.2}] $out_cap_y 0.52
+}
+hwire metal4 [lindex $top_stubs 0] $x_rz $zero_y 0.6
+hwire metal4 [lindex $bottom_stubs 0] $x_out_riser $out_cap_y 0.6
+via3 $x_out_riser $out_cap_y
+via3 $x_rz $zero_y
+via2 $x_rz $zero_y
+rect metal3 [expr {$x_rz - 0.3}] [expr {$zero_y - 0.3}] [expr {$x_rz + 0.3}] [expr {$zero_y + 0.3}]
+via1 $x_rz $zero_y
+vwire metal1 $x_rz $rz_foot $zero_y 0.6
+
+# OUTPUT
+# One metal3 riser at the right takes the load units, N3, the pair's well and Cc to the pin.
+vwire metal3 $x_out_riser $out_cap_y [expr {max($out_y, [dict get $second y])}] 0.4
+via2 $x_out_riser $out_y
+via2 $x_out_riser [dict get $second y]
+set y [expr {($well_bottom + $well_top) / 2.0}]
+via1 $well_right $y
+hwire metal2 $well_right $x_out_riser $y 0.4
+via2 $x_out_riser $y
+
 # vtap leaves to the right edge on metal2
 set vtap_y [expr {$y_strips - 2.8}]
 via1 $vtap_x $vtap_y
 
 # POWER
 # vdd and vss rise on metal3 at the left edge and meet every rail and ring on the way.
-set x_vdd [expr {min($sw_left - 2.5, $x_buffers - 4.5, $x_tap2_riser - 1.5)}]
-set x_vss [expr {$x_vdd - 2.0}]
 proc rail_to {x_riser y x_rail} {
     hwire metal1 $x_riser $x_rail $y 0.4
     stack13 $x_riser $y
@@ -683,3 +991,50 @@ set y [expr {$y_strips + 3.0}]
 via2 $x_vss $y
 hwire metal2 $x_vss $trim_ring_left $y 0.4
 via1 $trim_ring_left $y
+rail_to $x_vdd [lindex [dict get $bias_units ring] 1] [expr {[lindex [dict get $bias_units ring] 0] + 1.0}]
+rail_to $x_vss $second_top $second_right
+lassign $mirror_ring ring_left ring_bottom
+rail_to $x_vss [expr {$ring_bottom + 2.0}] $ring_left
+ring_tap $pair_ring_left [expr {$pair_ring_bottom + 1.0}] $pair_ring_left [expr {$pair_ring_bottom + 6.0}]
+rail_to $x_vss [expr {$pair_ring_bottom + 3.0}] $pair_ring_left
+# the resistor and PNP rings over metal2
+lassign $pnp_ring pnp_left pnp_bottom
+set y [expr {$pnp_bottom + 8.0}]
+via2 $x_vss $y
+hwire metal2 $x_vss $pnp_left $y 0.4
+via1 $pnp_left $y
+set y [expr {$y_strips + 60.0}]
+via2 $x_vss $y
+lassign $branch_ring branch_left - branch_right
+lassign $divider_ring divider_left
+hwire metal2 $x_vss $divider_left $y 0.4
+foreach x [list $branch_left $branch_right $divider_left] {
+    via1 $x $y
+}
+set y_top [expr {max($bias_y, $second_top) + 1.5}]
+vwire metal3 $x_vdd $p_rail $y_top 0.8
+vwire metal3 $x_vss $n_rail $y_top 0.8
+
+# PINS
+# A patch of metal under each label, in this cell
+proc pin {net layer x y} {
+    rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    cut_box $x $y 0.2 0.2
+    label $net center $layer
+    port make
+}
+pin vdd metal3 $x_vdd [expr {$y_top - 0.5}]
+pin vss metal3 $x_vss [expr {$y_top - 0.5}]
+pin vref metal2 [expr {$channel_left + 0.3}] [track vref]
+for {set bit 0} {$bit < 6} {incr bit} {
+    pin "trim\[$bit\]" metal2 [dict get $trim_pins $bit] 0.3
+}
+set x_right_edge [expr {$x_rz + 2.5}]
+hwire metal2 $vtap_x $x_right_edge $vtap_y 0.4
+pin vtap metal2 [expr {$x_right_edge - 0.3}] $vtap_y
+pin va metal3 $x_va [expr {$va_top - 1.5}]
+pin amp_out metal3 $x_out_riser [expr {$out_cap_y + 2.0}]
+pin bias_amp metal1 [expr {$x_bias_pin + 0.3}] $bias_y
+
+gds write tupref_core.gds
+quit -noprompt
