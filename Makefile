@@ -5,8 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON  ?= python3
 
-.PHONY: all schematics netlists rm chain test check drift-seeds clean
-all: schematics netlists rm
+.PHONY: all schematics netlists rm layout layout-plot chain test check drift-seeds clean
+all: schematics netlists rm layout
 
 # SCHEMATICS FROM DEVICE LISTS
 schematics: $(CELLS:%=xschem/%.sch) $(CHILDREN:%=xschem/%.sch)
@@ -30,6 +30,22 @@ rm: build/sim/tupref_rm.sp
 build/sim/tupref_rm.sp: tools/rm_netlist.py tools/net2sch.py design/tupref_rm.net
 	@mkdir -p build/sim
 	$(PYTHON) tools/rm_netlist.py $@
+
+# DRAWN CORE
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/tupref_core.gds
+
+build/layout/tupref_core.gds: layout/tupref_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tupref_core.tcl > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout; see build/layout/magic.log"; exit 1; }
+
+layout-plot: build/layout/tupref_core.gds
+	@mkdir -p doc
+	$(PYTHON_KLAYOUT) tools/layout_plot.py $< doc/tupref_core.png
 
 # MAIN JOB AND TESTS
 chain: all

@@ -28,10 +28,9 @@ def main():
     for layer in view.each_layer():
         purpose = layer.name.split(" ")[0]
         layer.visible = purpose.endswith(".drawing") and purpose.split(".")[0] in SHOWN
-    view.zoom_fit()
-    box = view.box()
-    height = int(args.width * box.height() / box.width())
-    view.save_image(args.png, args.width, height)
+    cell = view.cellview(0).layout().top_cell().dbbox()
+    height = int(args.width * cell.height() / cell.width())
+    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, cell.enlarged(1.0, 1.0), False)
 
 
 if __name__ == "__main__":
