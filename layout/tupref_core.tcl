@@ -1,7 +1,5 @@
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/tupref_core.tcl
-# Coordinates are in um, on the 5 nm grid.
-
 # DRAWING HELPERS
+# Coordinates are in um, snapped to the 5 nm grid.
 proc snapped {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
@@ -61,10 +59,6 @@ proc stack13 {x y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-proc stack12 {x y} {
-    via1 $x $y
-}
-
 # Substrate ring (p-tap, li only) on the centre lines of the given box
 proc substrate_ring {x1 y1 x2 y2} {
     box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
@@ -98,32 +92,30 @@ proc ring_tap {x1 y1 x2 y2} {
 # KIT DEVICES
 # Each distinct device is generated once and placed as often as needed.
 array set generated {}
-set generated_cells {}
 
 proc device {type params} {
-    global generated generated_cells
+    global generated
     set key "$type $params"
     if {![info exists generated($key)]} {
         set merged [sky130::${type}_check [dict merge [sky130::${type}_defaults] $params]]
         set generated($key) [magic::gencell_makecell sky130::$type {*}$merged]
-        lappend generated_cells $generated($key)
     }
     return $generated($key)
 }
 
 # Place a cell with its origin at x y
-proc place {cell name x y {orient 0}} {
+proc place {cell name x y} {
     box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [snapped $x]um [snapped $y]um
+    getcell $cell child 0 0 parent [snapped $x]um [snapped $y]um
     identify $name
 }
 
-# A strip of res_high_po whose lower contact starts at y_bottom; returns the pad centres
+# A strip of res_high_po whose lower contact starts at y_bottom. Its metal1 pads are centred
+# 1.0825 um above y_bottom and 3.0775 um above the top of the body.
 proc resistor {name width length x y_bottom} {
     set type [expr {$width < 1.0 ? "sky130_fd_pr__res_high_po_0p35" : "sky130_fd_pr__res_high_po_1p41"}]
     set cell [device $type [list w $width l $length nx 1 guard 0]]
     place $cell $name $x [expr {$y_bottom + $length / 2.0 + 2.08}]
-    return [list [expr {$y_bottom + 1.0825}] [expr {$y_bottom + $length + 3.0775}]]
 }
 
 # Join pads of neighbouring strips with metal1; pads are 2.105 um tall and narrower than the strip
@@ -257,7 +249,6 @@ set hop_b_top [expr {$hop_a_top + 0.8}]
 set vb_track [expr {$hop_a_top + 1.6}]
 set vtop_track [expr {$hop_a_top + 2.4}]
 proc hop {from to y_pad y_track} {
-    global pitch_wide
     foreach x [list [branch_x $from] [branch_x $to]] {
         vwire metal1 $x $y_pad $y_track 0.4
         via1 $x $y_track
@@ -378,6 +369,7 @@ foreach row {0 1 2 3 4} {
     }
 }
 set pnp_size [expr {4 * $pnp_pitch + 3.98}]
+# substrate guard ring round the whole array
 set pnp_ring [list [expr {$x_pnp - 1.0}] [expr {$y_pnp - 1.0}] \
     [expr {$x_pnp + $pnp_size + 1.0}] [expr {$y_pnp + $pnp_size + 1.0}]]
 substrate_ring {*}$pnp_ring
@@ -411,7 +403,6 @@ foreach row {1 3} {
 set emitter8_y [expr {$y_pnp - 2.5}]
 set va_y [expr {$y_pnp - 3.3}]
 foreach column {1 3} {
-    lassign [emitter $column 1] x y1
     lassign [emitter $column 3] x y3
     foreach row {1 2 3} {
         lassign [emitter $column $row] x y
@@ -422,8 +413,6 @@ foreach column {1 3} {
 }
 lassign [emitter 1 1] x1
 lassign [emitter 3 1] x3
-hwire metal2 $x1 [branch_x 14] $emitter8_y 0.4
-vwire metal2 [branch_x 14] $emitter8_y [expr {$emitter8_y + 0.2}] 0.4
 vwire metal1 [branch_x 14] $r2_top $emitter8_y 0.4
 via1 [branch_x 14] $emitter8_y
 hwire metal2 $x1 $x3 $emitter8_y 0.4
@@ -463,14 +452,13 @@ proc active_offset {cell} {
 }
 
 # A placed MOS: origin, finger pitch, diffusion centre and ring, for the wiring below
-proc mos {name type params x y} {
+proc place_mos {name type params x y} {
     set cell [device $type $params]
     place $cell $name $x $y
     set length [dict get $params l]
-    set fingers [dict get $params nf]
     set centre [expr {$y + [active_offset $cell]}]
     lassign [ring_of $cell] x1 y1 x2 y2
-    return [dict create x $x y $centre pitch [expr {$length + 0.29}] nf $fingers \
+    return [dict create type $type x $x y $centre pitch [expr {$length + 0.29}] nf [dict get $params nf] \
         w [dict get $params w] l $length \
         ring [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]]
 }
@@ -495,13 +483,6 @@ proc gate_bar {device side} {
     set y [gate_y $device $side]
     rect metal1 [expr {[gate_x $device 0] - $half}] [expr {$y - 0.115}] \
         [expr {[gate_x $device [expr {[dict get $device nf] - 1}]] + $half}] [expr {$y + 0.115}]
-}
-
-# Placement helper that also keeps the type for gate_y
-proc place_mos {name type params x y} {
-    set device [mos $name $type $params $x $y]
-    dict set device type $type
-    return $device
 }
 
 # Via1 on strip k over the given height, centred at y
@@ -548,8 +529,6 @@ foreach {name fingers upper lower} $switch_list {
             lappend drop_x $xd
         }
     }
-    dict set device upper $upper
-    dict set device lower $lower
     lappend switches $device
 }
 set switch_right [expr {$x_next - 0.6}]
@@ -831,7 +810,7 @@ foreach row {0 1 2 3} {
         dummy_gate $device
     }
 }
-# the well ring, on the output; the dummies tie to it
+# guard ring of the well, on the output; the dummies tie to it
 set well_ring [list [expr {$x_dummy_left - ($pair_l + 0.29) / 2.0 - 1.2}] [expr {$pair_active_bottom - 1.2}] \
     [expr {$x_dummy_right + ($pair_l + 0.29) / 2.0 + 1.2}] [expr {$y_row_top + 0.8}]]
 lassign $well_ring well_left well_bottom well_right well_top
@@ -851,6 +830,7 @@ foreach device $pair_dummies {
 for {set row 0} {$row < 3} {incr row} {
     well_tap_strip $well_left $well_right [expr {$y_pair - 0.18 + $row * $row_pitch + $finger_w / 2.0 + 3.3}]
 }
+# substrate guard ring round the well ring
 set pair_ring [list [expr {$well_left - 2.0}] [expr {$well_bottom - 2.0}] [expr {$well_right + 2.0}] \
     [expr {$well_top + 2.0}]]
 substrate_ring {*}$pair_ring
