@@ -490,6 +490,14 @@ proc strip_via {device k y height} {
     via1 [strip_x $device $k] $y 0.26 $height
 }
 
+# Dummy: gate contact tied to its first strip
+proc dummy_gate {device} {
+    set x [strip_x $device 0]
+    set y [gate_y $device 1]
+    rect metal1 [expr {$x - 0.115}] [expr {[dict get $device y] + [dict get $device w] / 2.0 - 0.3}] \
+        [expr {$x + 0.5}] [expr {$y + 0.115}]
+}
+
 # SEGMENT SWITCHES
 # One row, each switch in its own ring with the rings 0.6 um apart so the wells merge; the ring's
 # top side is the vdd rail. Even strips go to the upper strap, odd strips to the lower.
@@ -657,21 +665,24 @@ set x_vdd [expr {min($sw_left - 2.5, $x_buffers - 4.5, $x_tap2_riser - 1.5)}]
 set x_vss [expr {$x_vdd - 2.0}]
 
 # ERROR AMPLIFIER
-# Sizes as design/tupref_amp.net has them.
+# Sizes as design/tupref_amp.net has them; a device of nf fingers is drawn as nf fingers.
 set pair_type sky130_fd_pr__pfet_01v8_lvt
 set pair_l 8
 set pair_w 400
 set pair_nf 40
 set mirror_l 20
-set mirror_w 8.5
-set second_l 20
-set second_w 17.4
+set mirror_w 25.5
+set mirror_nf 3
+set second_l 4
+set second_w 24
+set second_nf 3
 set unit_l 4
 set unit_w 2
 set tail_units 2
-set load_units 13
+set load_units 17
 set rz_w 1.41
-set rz_l 200
+set rz_l 300
+set rz_strips 3
 set cc_side 41
 
 set x_amp [expr {$x_va + 21.5}]
@@ -682,65 +693,95 @@ set bus_inp [expr {$x_amp + 0.9}]
 set bus_inn [expr {$x_amp + 1.8}]
 
 # MIRROR LOAD
-# The two stacks interleaved, N1a N2a N1b N2b N1c N2c, between two dummies; seven metal2 tracks
-# cross the row and each strip takes a via to its own.
-set mirror_pitch [expr {$mirror_l + 1.5}]
+# The two stacks as a common-centroid quad: N1a N2a over N2b N1b, so each stack lies on a
+# diagonal, with a dummy at both ends of each row. Metal2 tracks cross each row and every strip
+# takes a via to its own; the middle of each stack crosses between the rows on metal3.
+set mirror_finger [expr {double($mirror_w) / $mirror_nf}]
+set mirror_params [list w $mirror_finger l $mirror_l nf $mirror_nf topc 1 botc 0 guard 0]
+set mirror_dummy_params [list w $mirror_finger l $mirror_l nf 1 topc 1 botc 0 guard 0]
+set mirror_pitch [expr {$mirror_l + 0.29}]
+set mirror_half [expr {$mirror_nf / 2.0 * $mirror_pitch + 0.3}]
+set mirror_row_pitch [expr {$mirror_finger + 2.5}]
+set x_stack1 [expr {$x_amp - 2.7}]
+set x_stack2 [expr {$x_amp + 2.7}]
+set x_mirror_left [expr {$x_amp - 1.5 - $mirror_half}]
+set x_mirror_right [expr {$x_amp + 1.5 + $mirror_half}]
+set x_mirror_dummies [list [expr {$x_mirror_left - $mirror_half - 1.0 - $mirror_pitch / 2.0}] \
+    [expr {$x_mirror_right + $mirror_half + 1.0 + $mirror_pitch / 2.0}]]
 set y_mirror [expr {$va_top + 8.0}]
-set mirror_params [list w $mirror_w l $mirror_l nf 1 topc 1 botc 0 guard 0]
-set mirror_tracks [dict create vss -3.6 stack2b -2.4 stack1b -1.2 stack2a 0.0 stack1a 1.2 first 2.4 mirror 3.6]
-set mirror_row {dummy_mirror_0 {vss vss} XN1a {mirror stack1a} XN2a {first stack2a} XN1b {stack1a stack1b}
-    XN2b {stack2a stack2b} XN1c {stack1b vss} XN2c {stack2b vss} dummy_mirror_1 {vss vss}}
-set index 0
-set mirror_devices {}
-foreach {name nets} $mirror_row {
-    set x [expr {$x_amp + ($index - 3.5) * $mirror_pitch}]
-    set device [place_mos $name sky130_fd_pr__nfet_01v8 $mirror_params $x $y_mirror]
-    if {$index == 0} {
-        set y_mirror_active [dict get $device y]
+set mirror_rows [list \
+    {XN2b {stack2a vss} XN1b {stack1a vss}} {stack2a 2.0 stack1a 0.0 vss -2.0} \
+    {XN1a {mirror stack1a} XN2a {first stack2a}} {mirror 3.0 stack1a 1.5 first 0.0 stack2a -1.5 vss -3.0}]
+set row 0
+set mirror_dummies {}
+foreach {devices tracks} $mirror_rows {
+    set y [expr {$y_mirror + $row * $mirror_row_pitch}]
+    set strips [dict create]
+    set placed {}
+    foreach {name nets} $devices x [list $x_mirror_left $x_mirror_right] {
+        set device [place_mos $name sky130_fd_pr__nfet_01v8 $mirror_params $x $y]
+        set yc [dict get $device y]
+        for {set k 0} {$k <= $mirror_nf} {incr k} {
+            set net [lindex $nets [expr {$k % 2}]]
+            strip_via $device $k [expr {$yc + [dict get $tracks $net]}] 0.26
+            dict lappend strips $net [strip_x $device $k]
+        }
+        lappend placed $device
     }
-    foreach k {0 1} net $nets {
-        set y [expr {$y_mirror_active + [dict get $mirror_tracks $net]}]
-        strip_via $device $k $y 0.26
-        dict lappend mirror_strips $net [strip_x $device $k]
+    foreach x $x_mirror_dummies {
+        set device [place_mos dummy_mirror_[llength $mirror_dummies] sky130_fd_pr__nfet_01v8 \
+            $mirror_dummy_params $x $y]
+        lappend mirror_dummies $device
+        foreach k {0 1} {
+            strip_via $device $k [expr {$yc + [dict get $tracks vss]}] 0.26
+            dict lappend strips vss [strip_x $device $k]
+        }
     }
-    lappend mirror_devices $device
-    incr index
+    # first and mirror reach their buses in the middle, the stack middles their links
+    foreach {net x} [list first $bus_first mirror $bus_mirror stack1a $x_stack1 stack2a $x_stack2] {
+        if {[dict exists $strips $net]} {
+            dict lappend strips $net $x
+            if {$net in {stack1a stack2a}} {
+                via2 $x [expr {$yc + [dict get $tracks $net]}]
+            }
+        }
+    }
+    dict for {net xs} $strips {
+        hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [expr {$yc + [dict get $tracks $net]}] 0.4
+    }
+    # one gate bar over the row, reaching left over the first strip
+    set left [lindex $placed 0]
+    set right [lindex $placed 1]
+    set y_gate [gate_y $left 1]
+    rect metal1 [expr {[strip_x $left 0] - 0.115}] [expr {$y_gate - 0.115}] \
+        [expr {[gate_x $right [expr {$mirror_nf - 1}]] + $mirror_l / 2.0 - 0.02}] [expr {$y_gate + 0.115}]
+    dict set mirror_row_y $row [list $yc $y_gate [dict get $tracks vss]]
+    incr row
 }
-# tracks, with first and mirror reaching their buses in the middle
-dict lappend mirror_strips first $bus_first
-dict lappend mirror_strips mirror $bus_mirror
-dict for {net xs} $mirror_strips {
-    set y [expr {$y_mirror_active + [dict get $mirror_tracks $net]}]
-    hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.4
+lassign [dict get $mirror_row_y 0] y_lower gate_lower vss_lower
+lassign [dict get $mirror_row_y 1] y_upper gate_upper vss_upper
+# stack middles between the rows
+vwire metal3 $x_stack1 $y_lower [expr {$y_upper + 1.5}] 0.4
+vwire metal3 $x_stack2 [expr {$y_lower + 2.0}] [expr {$y_upper - 1.5}] 0.4
+# gates: the upper bar meets the diode's drain strip, the lower bar rises to the same strip
+set x_diode [expr {$x_mirror_left - $mirror_nf / 2.0 * $mirror_pitch}]
+rect metal1 [expr {$x_diode - 0.115}] [expr {$y_upper + $mirror_finger / 2.0 - 0.25}] [expr {$x_diode + 0.115}] $gate_upper
+vwire metal1 $x_diode $gate_lower [expr {$y_upper - $mirror_finger / 2.0 + 0.25}] 0.23
+foreach device $mirror_dummies {
+    dummy_gate $device
 }
-# gates: one bar over the six, tied to the diode's drain strip
-set first_device [lindex $mirror_devices 1]
-set last_device [lindex $mirror_devices 6]
-set y_gate [gate_y $first_device 1]
-set x_diode [strip_x $first_device 0]
-rect metal1 [expr {$x_diode - 0.115}] [expr {$y_gate - 0.115}] [expr {[gate_x $last_device 0] + $mirror_l / 2.0 - 0.02}] \
-    [expr {$y_gate + 0.115}]
-rect metal1 [expr {$x_diode - 0.115}] [expr {$y_mirror_active + 4.0}] [expr {$x_diode + 0.115}] $y_gate
-# dummies: gate to strip
-proc dummy_gate {device} {
-    set x [strip_x $device 0]
-    set y [gate_y $device 1]
-    rect metal1 [expr {$x - 0.115}] [expr {[dict get $device y] + [dict get $device w] / 2.0 - 0.3}] \
-        [expr {$x + 0.5}] [expr {$y + 0.115}]
-}
-dummy_gate [lindex $mirror_devices 0]
-dummy_gate [lindex $mirror_devices 7]
-set mirror_ring [list [expr {$x_amp - 3.5 * $mirror_pitch - $mirror_l / 2.0 - 1.5}] \
-    [expr {$y_mirror_active - $mirror_w / 2.0 - 1.2}] \
-    [expr {$x_amp + 3.5 * $mirror_pitch + $mirror_l / 2.0 + 1.5}] [expr {$y_gate + 1.2}]]
+set mirror_ring [list [expr {[lindex $x_mirror_dummies 0] - $mirror_pitch / 2.0 - 1.2}] \
+    [expr {$y_lower - $mirror_finger / 2.0 - 1.2}] \
+    [expr {[lindex $x_mirror_dummies 1] + $mirror_pitch / 2.0 + 1.2}] [expr {$gate_upper + 1.2}]]
 substrate_ring {*}$mirror_ring
 lassign $mirror_ring ring_left ring_bottom ring_right ring_top
-set y [expr {$y_mirror_active + [dict get $mirror_tracks vss]}]
-foreach x_ring [list $ring_left $ring_right] x_strip [list [strip_x [lindex $mirror_devices 0] 0] \
-        [strip_x [lindex $mirror_devices 7] 1]] {
+foreach x_ring [list $ring_left $ring_right] {
     ring_tap $x_ring [expr {$ring_bottom + 0.5}] $x_ring [expr {$ring_top - 0.5}]
-    hwire metal2 $x_ring $x_strip $y 0.4
-    via1 $x_ring $y
+}
+foreach y [list [expr {$y_lower + $vss_lower}] [expr {$y_upper + $vss_upper}]] {
+    hwire metal2 $ring_left $ring_right $y 0.4
+    via1 $ring_left $y
+    via1 $ring_right $y
 }
 set mirror_top $ring_top
 
@@ -836,10 +877,10 @@ set pair_ring [list [expr {$well_left - 2.0}] [expr {$well_bottom - 2.0}] [expr 
 substrate_ring {*}$pair_ring
 lassign $pair_ring pair_ring_left pair_ring_bottom pair_ring_right pair_ring_top
 
-# buses through the pair: down to the mirror row for the drains, and further for the inputs
+# buses through the pair: down to the upper mirror row for the drains, and further for the inputs
 set first_exit [expr {$y_row_top + 0.4}]
 foreach x [list $bus_first $bus_mirror] net {first mirror} top [list $first_exit $y_row_top] {
-    set y [expr {$y_mirror_active + [dict get $mirror_tracks $net]}]
+    set y [expr {$y_upper + [dict get [lindex $mirror_rows 3] $net]}]
     vwire metal3 $x $y $top 0.4
     via2 $x $y
 }
@@ -887,60 +928,72 @@ hwire metal1 $x_bias_pin [gate_x $bias_units 0] $bias_y 0.23
 
 # SECOND STAGE
 # N3 beside the bias units, gate contacts below so the gate meets first on its way to Rz.
-set second_params [list w $second_w l $second_l nf 1 topc 0 botc 1 viagt 100]
+set second_params [list w [expr {double($second_w) / $second_nf}] l $second_l nf $second_nf \
+    topc 0 botc 1 viagt 100]
 set second_cell [device sky130_fd_pr__nfet_01v8 $second_params]
 lassign [ring_of $second_cell] x1 y1 x2 y2
 set second [place_mos XN3 sky130_fd_pr__nfet_01v8 $second_params [expr {$units_right + 2.0 - $x1}] \
     [expr {$pair_ring_top + 2.5 - $y1}]]
 lassign [dict get $second ring] second_left second_bottom second_right second_top
 set yc [dict get $second y]
-vwire metal1 [strip_x $second 0] $yc $second_top 0.23
-strip_via $second 1 $yc 2.0
+for {set k 0} {$k <= $second_nf} {incr k} {
+    if {$k % 2 == 0} {
+        vwire metal1 [strip_x $second $k] $yc $second_top 0.23
+    } else {
+        strip_via $second $k $yc 2.0
+    }
+}
 hwire metal2 [strip_x $second 1] $x_out_riser $yc 2.0
 gate_bar $second -1
-set x_gate [dict get $second x]
+set x_gate [gate_x $second 0]
 vwire metal1 $x_gate $first_exit [gate_y $second -1] 0.4
 via1 $x_gate $first_exit
 
 # COMPENSATION
-# Rz stands at the right edge with first at its top. Cc is four plates of the kit's largest size
-# in parallel, right of the divider, with its top plate led to the foot of Rz.
+# Rz stands at the right edge in strips in series, first at the top of the first strip. Cc is
+# four plates of the kit's largest size in parallel, right of the divider, with its top plate
+# led to the foot of Rz.
+set rz_strip [expr {double($rz_l) / $rz_strips}]
 set x_rz [expr {$x_out_riser + 3.5}]
-set rz_bottom [expr {$first_exit - $rz_l - 3.0775}]
-resistor XRz $rz_w $rz_l $x_rz $rz_bottom
-vwire metal1 $x_rz [expr {$first_exit - 0.4}] [expr {$first_exit + 0.4}] 0.6
+set rz_bottom [expr {$first_exit - $rz_strip - 3.0775}]
+set rz_foot [expr {$rz_bottom + 1.0825}]
+for {set j 0} {$j < $rz_strips} {incr j} {
+    resistor XRz_[expr {$j + 1}] $rz_w $rz_strip [expr {$x_rz + $j * $pitch_wide}] $rz_bottom
+}
+for {set j 0} {$j < $rz_strips - 1} {incr j} {
+    set x [expr {$x_rz + $j * $pitch_wide}]
+    pad_bar $x [expr {$x + $pitch_wide}] [expr {$j % 2 == 0 ? $rz_foot : $first_exit}] $rz_w
+}
+set x_zero [expr {$x_rz + ($rz_strips - 1) * $pitch_wide}]
+set zero_y [expr {$rz_strips % 2 == 1 ? $rz_foot : $first_exit}]
 via1 $x_rz $first_exit
 hwire metal2 $bus_first $x_rz $first_exit 0.4
 via2 $bus_first $first_exit
-set rz_foot [expr {$rz_bottom + 1.0825}]
 
 set cc_plate [expr {$cc_side / 2.0}]
 set cc_cell [device sky130_fd_pr__cap_mim_m3_1 [list w $cc_plate l $cc_plate nx 2 ny 2]]
+set cc_edge [expr {$cc_plate + 1.6}]
 set x_cc [expr {$x_vref_drop + 1.8 + $cc_plate + 2.46}]
-set y_cc [expr {$y_strips + $cc_plate + 3.5}]
+set y_cc [expr {$zero_y - $cc_edge - 0.9}]
 place $cc_cell XCc $x_cc $y_cc
 # the array's terminal stubs on metal4 reach both edges: top plates at the column centres,
-# bottom plates at the right of each column
-set cc_edge [expr {$cc_plate + 1.6}]
+# bottom plates at the right of each column; top plates (zero) above, bottom plates (out) below
 set top_stubs [list [expr {$x_cc - $cc_plate / 2.0 - 2.26}] [expr {$x_cc + $cc_plate / 2.0 + 0.8}]]
 set bottom_stubs [list [expr {$x_cc - 0.86}] [expr {$x_cc + $cc_plate + 2.2}]]
-# top plates (zero) below, bottom plates (out) above
-set zero_y [expr {$y_cc - $cc_edge - 0.9}]
-set out_cap_y [expr {$y_cc + $cc_edge + 0.9}]
+set out_cap_y [expr {$y_cc - $cc_edge - 0.9}]
 foreach x $top_stubs {
-    vwire metal4 $x $zero_y [expr {$y_cc - $cc_edge + 0.2}] 0.52
+    vwire metal4 $x [expr {$y_cc + $cc_edge - 0.2}] $zero_y 0.52
 }
 foreach x $bottom_stubs {
-    vwire metal4 $x [expr {$y_cc + $cc_edge - 0.2}] $out_cap_y 0.52
+    vwire metal4 $x $out_cap_y [expr {$y_cc - $cc_edge + 0.2}] 0.52
 }
-hwire metal4 [lindex $top_stubs 0] $x_rz $zero_y 0.6
+hwire metal4 [lindex $top_stubs 0] $x_zero $zero_y 0.6
 hwire metal4 [lindex $bottom_stubs 0] $x_out_riser $out_cap_y 0.6
 via3 $x_out_riser $out_cap_y
-via3 $x_rz $zero_y
-via2 $x_rz $zero_y
-rect metal3 [expr {$x_rz - 0.3}] [expr {$zero_y - 0.3}] [expr {$x_rz + 0.3}] [expr {$zero_y + 0.3}]
-via1 $x_rz $zero_y
-vwire metal1 $x_rz $rz_foot $zero_y 0.6
+via3 $x_zero $zero_y
+via2 $x_zero $zero_y
+rect metal3 [expr {$x_zero - 0.3}] [expr {$zero_y - 0.3}] [expr {$x_zero + 0.3}] [expr {$zero_y + 0.3}]
+via1 $x_zero $zero_y
 
 # OUTPUT
 # One metal3 riser at the right takes the load units, N3, the pair's well and Cc to the pin.
@@ -1009,7 +1062,7 @@ pin vref metal2 [expr {$channel_left + 0.3}] [track vref]
 for {set bit 0} {$bit < 6} {incr bit} {
     pin "trim\[$bit\]" metal2 [dict get $trim_pins $bit] 0.3
 }
-set x_right_edge [expr {$x_rz + 2.5}]
+set x_right_edge [expr {$x_zero + 2.5}]
 hwire metal2 $vtap_x $x_right_edge $vtap_y 0.4
 pin vtap metal2 [expr {$x_right_edge - 0.3}] $vtap_y
 pin va metal3 $x_va [expr {$va_top - 1.5}]
