@@ -50,8 +50,7 @@ def settle():
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, vref = only_vector("settle.txt")
     t0 = tramp * 1.62 / vdd
-    # The final VREF shows the mismatch draw of a sample whose settling time is zero.
-    return [("settle_us", 1e6 * measure.settle_time(time, vref, t0, 0.01)), ("vref_v", vref[-1])]
+    return [("settle_us", 1e6 * measure.settle_time(time, vref, t0, 0.01))]
 
 
 def stability():
