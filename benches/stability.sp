@@ -21,7 +21,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
-let tail_vsd = v(VDD) - v(xdut.xcore.xamp.tail)
+let tail_vsd = v(VDD) - v(xdut.xcore.xamp_tail)
 echo "tail_vsd_v = $&tail_vsd"
 
 * VOLTAGE INJECTION
