@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while the first cut was built, each with its cause and the fix taken. Figures name the
+Failures met while the design was built, each with its cause and the fix taken. Figures name the
 run that made them; a scratch run is one outside the project's benches, on a block alone.
 
 ## Start-up
@@ -31,6 +31,15 @@ run that made them; a scratch run is one outside the project's benches, on a blo
 - A sense made of two stacked NMOS released only at VREF = 1.25 V at tt, above the lowest trimmed
   VREF, because the upper device has body effect. A single NMOS releases at about 0.55 V at every
   corner, where the bias already sustains itself from VREF.
+
+- With the stronger second stage of the amplifier's redesign, start-up at tt slowed to 65 us
+  (settle bench, tt): VREF hung near 0.53 V, right at the kick's release, with the bias units on
+  about 50 nA, while the amplifier's first node floated and its output device held VREF down. A
+  weaker start sense (L = 4 um, W = 0.42 um) releases at 0.55 to 0.66 V instead of 0.46 to 0.58 V
+  (scratch DC sweep): 25.8 us at tt and 30 to 56 us over 30 mismatch samples at slow.
+- The settle row over 30 mismatch samples read as not measured at first: with the 1 ms ramp VREF
+  is within 1 % before the supply crosses 1.62 V, so every sample gave 0 us. The settle bench now
+  also prints the supply at which VREF enters its band (about 1.43 V at slow).
 
 ## Filter and bias
 
@@ -97,6 +106,41 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   listing of all 64 codes, fast). This is the bits' interaction that the model must carry; its
   cause (switch on-resistance or junction leakage at 105 C) is not yet found.
 
+- Drift reached 131 ppm/C at the fs crossing (drift bench, crossings): the three-gate mirror load
+  (W/L 0.14) sat at 0.69 V of VGS when hot, which left the diode-side input device 0.096 V of VSD,
+  and the second-stage device's VGS differed from the mirror's, so the pair's drains sat about
+  80 mV apart. A two-gate mirror of W/L 0.64 and a second-stage device at the mirror's VGS give
+  25.6 ppm/C at fs, with at least 0.226 V of VSD on the pair at 105 C and 1.62 V at all five
+  process corners (scratch decks).
+- Gain margin was 8.0 dB at fast in normal mode (stability bench): the second stage's gm was low,
+  with 1.4 uA in a 348 um^2 device on the first node, and changing Cc from 2 to 5 pF moved the
+  margin by less than 1 dB. Seventeen load units, a short second-stage device and a 69 kOhm
+  nulling resistor give 13.7 dB at fast and at least 13.6 dB at the ten crossings.
+- With the amplifier's offset flat over temperature, the drift at fast rose from 28.9 to
+  33.9 ppm/C (drift bench, fast): the old offset's rise of about 0.45 mV at ff, times the core's
+  gain of about 11, had cancelled part of the core's own curvature. Only the stretch goal is
+  missed.
+
+## Layout
+
+- Pad bars of metal1 1.9 um tall beside the generated resistor pads (2.105 um) left 0.1 um
+  notches (KLayout m1.2). The bars now cover the whole pad height.
+- The generated rings of neighbouring switches sat 0.6 um apart and left separate n-wells 0.07 um
+  apart (nwell.2a). One well now covers the whole switch row.
+- After a generated cell was loaded, `cellname list self` no longer named the top cell, so later
+  devices were placed inside themselves. The script loads tupref_core by name.
+- The straps from the input pair's drain buses stopped at the block's outer tail strip, so LVS saw
+  14 pair devices against 8. They now run to the block's centre.
+- The generator's ring metal ends 0.025 um inside the ring's centre line, so rails drawn to the
+  centre line left bias units off vdd. Rails now run 1 um onto the ring.
+- The pair's fingers sat over 15 um from an n-tap (Magic LU.3). N-tap strips now run between the
+  quad's rows.
+- Dummy ties 4 um tall fell under the wide-metal spacing rule (m1.3ab); they are 1 um tall, and
+  lone via stacks got metal3 patches for its minimum area.
+- The extracted core carries 1.38 pF from amp_out to the substrate: the input pair's n-well,
+  whose body is VREF. The schematic has no well capacitance; with the extracted core the margins
+  at fast fall by about 0.8 degree and 0.1 dB (scratch stability run).
+
 ## Benches and measurement
 
 - A `dc temp` sweep of the whole chain landed two points on a false state of the filter (VOUT near
@@ -112,3 +156,9 @@ run that made them; a scratch run is one outside the project's benches, on a blo
 - The known loop shows the review's hazard: a voltage injection or an L and C break at the
   amplifier's high-impedance output reads 90 to 93 degrees where the margin is 58 degrees; the
   double injection reads 58.45.
+
+- The drift bench trimmed at the corner's temperature: the trim set `option temp=27` once, and
+  every `reset` reloads the deck's `.temp`. The trim now sets 27 C after each reset and every
+  operating point prints the temperature it ran at (row trim_temperature).
+- The noise listing credited the kit's resistors named XR to Rm's cell, because it matched strip
+  names alone. It now finds the tupref_rm cells by their instance names in the macro.
