@@ -17,11 +17,12 @@ xfilter VDD VSS vtap VOUT TRIM_MODE bias_p bias_pc bias_nc gate1 gate2 bias_p_fi
 + tupref_filter
 
 * FILTER RESISTORS OF res_xhigh_po
-* Rm and the two 48 MOhm bias-line resistors are tupref_rm cells at this level rather than inside
-* tupref_filter: simulation replaces each leaf cell by its own netlist, and Rm's netlist is the one
-* that makes its thermal noise and temperature coefficient. The bias-line resistors sit over an
-* n-well on VDD, so their capacitance holds the lines on VDD.
-xrm gate2 gate1 VSS tupref_rm
+* Rm (two cells, 48 MOhm) and the two 48 MOhm bias-line resistors are tupref_rm cells at this level
+* rather than inside tupref_filter: simulation replaces each leaf cell by its own netlist, and Rm's
+* netlist is the one that makes its thermal noise and temperature coefficient. The bias-line
+* resistors sit over an n-well on VDD, so their capacitance holds the lines on VDD.
+xrm1 gate2 gate_middle VSS tupref_rm
+xrm2 gate_middle gate1 VSS tupref_rm
 xrp1 bias_p bias_p_middle VDD tupref_rm
 xrp2 bias_p_middle bias_p_filtered VDD tupref_rm
 xrc1 bias_pc bias_pc_middle VDD tupref_rm
