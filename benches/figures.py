@@ -12,6 +12,7 @@ import measure  # noqa: E402
 BAND_LOW_HZ, BAND_HIGH_HZ = 10.0, 100e3
 TRIMMED_MAX_MV = 3.0
 CONVERGED_MAX_MV = 2.0
+READY_BAND_V = 1e-3
 
 
 def folder():
@@ -37,6 +38,15 @@ def settle():
     time, vref = only_vector("settle.txt")
     t0 = tramp * 1.62 / vdd
     return [("settle_us", 1e6 * measure.settle_time(time, vref, t0, 0.01))]
+
+
+def powerup():
+    tramp = float(os.environ["SIGNOFF_TRAMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time, vout = only_vector("powerup.txt")
+    t0 = tramp * 1.62 / vdd
+    return [("ready_ms", 1e3 * measure.settle_time_band(time, vout, t0, READY_BAND_V)),
+            ("overshoot_mv", 1e3 * measure.overshoot(time, vout, t0))]
 
 
 def stability():
@@ -108,7 +118,7 @@ def trim(log):
 
 
 BENCHES = {"settle": settle, "stability": stability, "drift": drift, "noise": noise,
-           "filter": filter_response}
+           "filter": filter_response, "powerup": powerup}
 
 
 def main(argv):

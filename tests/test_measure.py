@@ -307,6 +307,150 @@ class SettleTest(unittest.TestCase):
             measure.settle_time([0.0] * 11, values, 0.0, 0.01)
 
 
+def bumps(times, first, second):
+    """1.2 V with a half-sine bump of height first at 2 ms and of height second at 6 ms, 1 ms wide."""
+    values = []
+    for time in times:
+        value = 1.2
+        for start, height in ((2e-3, first), (6e-3, second)):
+            if start <= time <= start + 1e-3:
+                value += height * math.sin(math.pi * (time - start) / 1e-3)
+        values.append(value)
+    return values
+
+
+class SettleBandTest(unittest.TestCase):
+    TAU = 2e-3
+
+    def rising(self, count=4001, stop=20):
+        times = [self.TAU * stop * index / (count - 1) for index in range(count)]
+        return times, [1.2 * (1 - math.exp(-time / self.TAU)) for time in times]
+
+    def test_known_answer(self):
+        # 1.2 exp(-t/tau) falls to 1 mV at t = tau*ln(1200); the final value is 1.2 within 3e-9.
+        times, values = self.rising()
+        expected = self.TAU * math.log(1200.0)
+        self.assertAlmostEqual(measure.settle_time_band(times, values, 0.0, 1e-3) / expected, 1.0, delta=1e-3)
+
+    def test_from_t0(self):
+        times, values = self.rising()
+        expected = self.TAU * math.log(1200.0) - 5e-3
+        self.assertAlmostEqual(measure.settle_time_band(times, values, 5e-3, 1e-3) / expected, 1.0, delta=2e-3)
+
+    def test_any_order(self):
+        times, values = self.rising()
+        forward = measure.settle_time_band(times, values, 0.0, 1e-3)
+        for order_times, order_values in reorderings(times, values):
+            self.assertEqual(measure.settle_time_band(order_times, order_values, 0.0, 1e-3), forward)
+
+    def test_double_band_and_time_constant_are_caught(self):
+        times, values = self.rising()
+        known = measure.settle_time_band(times, values, 0.0, 1e-3)
+        self.assertLess(measure.settle_time_band(times, values, 0.0, 2e-3), known - 0.5 * self.TAU)
+        slow = [1.2 * (1 - math.exp(-time / (2 * self.TAU))) for time in times]
+        self.assertGreater(measure.settle_time_band(times, slow, 0.0, 1e-3), 1.5 * known)
+
+    def test_band_is_absolute(self):
+        # The same waveform at a tenth of the level settles into a 1 mV band sooner, by tau*ln(10).
+        times, values = self.rising()
+        scaled = [value / 10 for value in values]
+        self.assertAlmostEqual(measure.settle_time_band(times, scaled, 0.0, 1e-3),
+                               self.TAU * math.log(120.0), delta=1e-3 * self.TAU)
+
+    def test_last_excursion_in_both_orders(self):
+        # Bumps of 5 mV and 3 mV, either way round: the later one ends the settling, and it leaves
+        # the 1 mV band where the half-sine falls back through 1 mV.
+        times = [10e-3 * index / 20000 for index in range(20001)]
+        for first, second in ((5e-3, 3e-3), (3e-3, 5e-3)):
+            expected = 6e-3 + 1e-3 * (1 - math.asin(1e-3 / second) / math.pi)
+            result = measure.settle_time_band(times, bumps(times, first, second), 0.0, 1e-3)
+            self.assertAlmostEqual(result, expected, delta=2e-6)
+
+    def test_falling_waveform(self):
+        times, values = self.rising()
+        falling = [2.4 - value for value in values]
+        self.assertAlmostEqual(measure.settle_time_band(times, falling, 0.0, 1e-3),
+                               measure.settle_time_band(times, values, 0.0, 1e-3), delta=1e-9)
+
+    def test_settled_before_t0(self):
+        times, values = self.rising()
+        self.assertEqual(measure.settle_time_band(times, values, 30e-3, 1e-3), 0.0)
+
+    def test_garbled(self):
+        times, values = self.rising(count=11)
+        for bad in ([], [0.0], values[:-1], values[:5] + [float("nan")] + values[6:], ["x"] * 11, None):
+            with self.assertRaises(ValueError):
+                measure.settle_time_band(times, bad, 0.0, 1e-3)
+        for band in (0.0, -1e-3, float("nan"), "1m"):
+            with self.assertRaises(ValueError):
+                measure.settle_time_band(times, values, 0.0, band)
+        for t0 in (-1.0, times[-1], float("inf")):
+            with self.assertRaises(ValueError):
+                measure.settle_time_band(times, values, t0, 1e-3)
+        with self.assertRaises(ValueError):
+            measure.settle_time_band([0.0] * 11, values, 0.0, 1e-3)
+
+
+class OvershootTest(unittest.TestCase):
+    DAMPING = 0.3
+    OMEGA = 2 * math.pi * 1e3
+
+    def step(self, count=20001, stop=10e-3):
+        """Second-order step response to 1.2 V, whose peak overshoot is exp(-pi z / sqrt(1 - z^2))."""
+        damping, omega = self.DAMPING, self.OMEGA
+        damped = omega * math.sqrt(1 - damping ** 2)
+        times = [stop * index / (count - 1) for index in range(count)]
+        values = [1.2 * (1 - math.exp(-damping * omega * time)
+                         * (math.cos(damped * time) + damping / math.sqrt(1 - damping ** 2) * math.sin(damped * time)))
+                  for time in times]
+        return times, values
+
+    def known(self):
+        return 1.2 * math.exp(-math.pi * self.DAMPING / math.sqrt(1 - self.DAMPING ** 2))
+
+    def test_known_answer(self):
+        times, values = self.step()
+        self.assertAlmostEqual(measure.overshoot(times, values, 0.0) / self.known(), 1.0, delta=1e-4)
+
+    def test_any_order(self):
+        times, values = self.step()
+        forward = measure.overshoot(times, values, 0.0)
+        for order_times, order_values in reorderings(times, values):
+            self.assertEqual(measure.overshoot(order_times, order_values, 0.0), forward)
+
+    def test_double_excursion_is_caught(self):
+        times, values = self.step()
+        doubled = [2 * value - 1.2 for value in values]
+        self.assertAlmostEqual(measure.overshoot(times, doubled, 0.0) / self.known(), 2.0, delta=1e-3)
+
+    def test_largest_of_unequal_peaks_in_both_orders(self):
+        times = [10e-3 * index / 20000 for index in range(20001)]
+        for first, second in ((5e-3, 3e-3), (3e-3, 5e-3)):
+            self.assertAlmostEqual(measure.overshoot(times, bumps(times, first, second), 0.0), 5e-3, delta=1e-9)
+
+    def test_only_after_t0(self):
+        times = [10e-3 * index / 20000 for index in range(20001)]
+        self.assertAlmostEqual(measure.overshoot(times, bumps(times, 5e-3, 3e-3), 4e-3), 3e-3, delta=1e-9)
+
+    def test_never_negative(self):
+        times = [10e-3 * index / 1000 for index in range(1001)]
+        rising = [1.2 * (1 - math.exp(-time / 1e-3)) for time in times]
+        self.assertEqual(measure.overshoot(times, rising, 0.0), 0.0)
+        below = bumps(times, -5e-3, -3e-3)
+        self.assertEqual(measure.overshoot(times, below, 0.0), 0.0)
+
+    def test_garbled(self):
+        times, values = self.step(count=11)
+        for bad in ([], [0.0], values[:-1], values[:5] + [float("inf")] + values[6:], ["x"] * 11, None):
+            with self.assertRaises(ValueError):
+                measure.overshoot(times, bad, 0.0)
+        for t0 in (-1.0, times[-1], float("nan")):
+            with self.assertRaises(ValueError):
+                measure.overshoot(times, values, t0)
+        with self.assertRaises(ValueError):
+            measure.overshoot([0.0] * 11, values, 0.0)
+
+
 class LoopGainTest(unittest.TestCase):
 
     def setUp(self):

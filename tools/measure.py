@@ -261,6 +261,47 @@ def settle_time(times_s, values, t0_s, tolerance):
     return 0.0
 
 
+def settle_time_band(times_s, values, t0_s, band):
+    """Time from t0 until the waveform last leaves the band of +-band (an
+    absolute width, in the waveform's own unit) about its final value, the
+    value at the last point. The exit is interpolated linearly between the
+    two samples around it, and the result is zero when the waveform stays in
+    the band from t0 on. Points are sorted by time first.
+    """
+    times = _real_list("times_s", times_s)
+    levels = _real_list("values", values)
+    times, levels = _sorted_curve("times_s", times, "values", levels)
+    t0 = _real("t0_s", t0_s)
+    width = _real("band", band)
+    if not width > 0:
+        raise ValueError(f"band must be positive, found {width}")
+    if not times[0] <= t0 < times[-1]:
+        raise ValueError(f"t0 {t0:.6g} s lies outside the waveform, {times[0]:.6g} to {times[-1]:.6g} s")
+    final = levels[-1]
+    for index in range(len(times) - 1, 0, -1):
+        if abs(levels[index - 1] - final) > width:
+            edge = final + width if levels[index - 1] > final else final - width
+            fraction = (edge - levels[index - 1]) / (levels[index] - levels[index - 1])
+            leave = times[index - 1] + fraction * (times[index] - times[index - 1])
+            return max(0.0, leave - t0)
+    return 0.0
+
+
+def overshoot(times_s, values, t0_s):
+    """Largest excursion of the waveform above its final value, the value at
+    the last point, over the samples at or after t0; zero when it never rises
+    above it. Points are sorted by time first.
+    """
+    times = _real_list("times_s", times_s)
+    levels = _real_list("values", values)
+    times, levels = _sorted_curve("times_s", times, "values", levels)
+    t0 = _real("t0_s", t0_s)
+    if not times[0] <= t0 < times[-1]:
+        raise ValueError(f"t0 {t0:.6g} s lies outside the waveform, {times[0]:.6g} to {times[-1]:.6g} s")
+    final = levels[-1]
+    return max(0.0, max(level - final for time, level in zip(times, levels) if time >= t0))
+
+
 # LOOP GAIN
 
 def tian_loop_gain(v_return, v_forward, i_return, i_forward):
