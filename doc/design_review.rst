@@ -24,46 +24,46 @@ netlist of the core was simulated.
      - serious
      - Matched NMOS cascodes on one bias for M1 and M2, and P1 cascoded like P2.
      - filter bench (``delta_mv``) at each corner; trimmed row
-     - @R1@
+     - Fixed. δ = +0.12 mV (tt), +0.22 (slow), +0.30 (fast), within the 0.5 mV budget (filter bench, ``signoff sim`` of the final filter, schematic).
    * - R2
      - Random δ from the mirrors' mismatch exceeds the reach of the normal-mode neighbours.
      - serious
      - M1 and M2 in moderate inversion with large areas, P1 and P2 at a large overdrive (see A11).
      - trim bench, ``delta_mv`` of every seed; ``make trim-seeds``
-     - @R2@
+     - Fixed with A11 below.
    * - R3
      - In trim mode the multiplier clamps VREF at power-up, and each search step settles in
        milliseconds.
      - serious
      - An NMOS switch shorts Rm in trim mode.
      - chain bench from power-up in trim mode at every corner; pm row in trim mode
-     - @R3@
+     - Fixed. The chain bench powers up in trim mode and VOUT ends at 1.2005 V (tt), 1.1962 (slow), 1.2008 (fast); trim-mode margin 80.4°, 82.5°, 77.4° (@RUN@).
    * - R4
      - The W3p40 PNP's zero-TC voltage is 1.23 V, so a trim to 1.200 V leaves about 80 ppm/C.
      - serious
      - W0p68L0p68 array; the core runs at its own zero-TC voltage near 1.22 V and a divider gives
        1.200 V to the filter.
      - drift row at every corner; ``tail_vsd_v`` of the stability bench at slow
-     - @R4@
+     - Fixed. Drift 26.6 ppm/C (tt), 22.3 (slow), 30.4 (fast) (@RUN@); tail VSD 0.67 V at slow.
    * - R5
      - A PTAT trim of the amplifier's offset leaves drift that the corner rows never see.
      - serious
      - Input pair sized for σ(Vos) of about 0.3 mV; trimmed drift recorded over 30 seeds.
      - ``make drift-seeds`` at tt, slow and fast
-     - @R5@
+     - @DRIFTSEEDS@
    * - R6
      - The trim switches' on-resistance breaks the binary weights and the bits' independence.
      - serious
      - LSB of 2.3 mV at 27 C; lvt PMOS switches of at most 1 % of their segment.
      - lsb row at every corner, on the schematic and on the extracted core; model row
-     - @R6@
+     - Fixed on transistors. Largest step 2.31 mV (tt), 1.76 (slow), 2.93 (fast) in the macro (@RUN@); the model row is not built yet.
    * - R7
      - The noise budget missed the floor above the multiplier's zero and understated the core.
      - serious
      - Core at 1.5 µA a branch; 40 pF of gate on VOUT rolls off the floor; the noise bench lists
        the largest contributors.
      - noise row at every corner
-     - @R7@
+     - Fixed. 29.4 µV (tt), 23.3 (slow), 37.2 (fast) (@RUN@); Rm's two cells give 9.4 µV each at tt.
    * - R8
      - A 16-bit error word overflows during the search, and a neighbour can wrap from 63 to 0.
      - serious
@@ -75,7 +75,7 @@ netlist of the core was simulated.
      - serious
      - The settle bench takes t0 = tramp·1.62/VDD from the source ramp.
      - settle row at slow
-     - @R9@
+     - Fixed. 45.6 µs for the 1 µs ramp and 0 µs for the 1 ms ramp at slow (@RUN@).
    * - C1
      - The model's bit weights are fixed while the transistors' are PTAT, and a comparison at the
        corner's own temperature alone would not see it.
@@ -102,22 +102,22 @@ netlist of the core was simulated.
      - A normal-mode power-up takes 36 to 123 ms to bring VOUT within 1 mV, and leaving trim mode
        early moves VOUT the wrong way first.
      - serious
-     - @A1fix@
+     - A power-up hold (tupref_hold): a 72 MΩ res_xhigh_po timer on 60 pF of NMOS gate, the bias lines' own resistor and capacitor type, into a Schmitt trigger, NOR-ed with TRIM_MODE. It keeps the filter bypassed for 2 to 4 ms after power-up, at least 1 ms after the bias lines settle, and re-arms when the supply goes away.
      - powerup bench, row ``ready`` (at most 10 ms) at every corner, both ramps; chain bench
-     - @A1@
+     - Fixed. VOUT within 1 mV in 0.15 to 0.58 ms at every corner and both ramps (@RUN@); the chain bench no longer shows a wrong-way step when trim mode is left. The core's start-up overshoot now reaches VOUT through the bypass: up to 50.4 mV with the 1 µs ramp and 10.3 mV with the 1 ms ramp (``overshoot_mv`` of the powerup bench, @RUN@).
    * - A2
      - PSRR at 1 kHz misses 60 dB at three crossings (P2's cascode and the bias mirror out of
        headroom at 1.62 V).
      - serious
-     - @A2fix@
+     - The filter runs at 0.4 µA with P1 and P2 near saturation across a wider source stack, their cascodes at L = 4 µm (the kit's pfet output conductance is four to five times lower there than at 5 to 20 µm), a wide-swing source replica, and cascoded bias sinks; bias_p rises from 0.12 to 0.36 V at ss, −40 C, 1.62 V.
      - signoff/crossings.toml, psrr rows at those three crossings; ``make crossings``
-     - @A2@
+     - Fixed. 70.5, 72.8 and 79.2 dB at the three crossings (signoff/crossings.toml, @RUN@).
    * - A3
      - Drift reaches 131 ppm/C at fs: the amplifier's mirror-side input device in triode at 105 C.
      - serious
-     - @A3fix@
+     - A two-gate mirror load of W/L 0.64 and a second-stage device at the mirror's VGS. The pair keeps at least 0.226 V of VSD at 105 C and 1.62 V at all five process corners.
      - signoff/crossings.toml, drift rows at sf and fs
-     - @A3@
+     - Fixed. Drift 22.9 ppm/C at fs and 30.9 at sf (signoff/crossings.toml, @RUN@).
    * - A4
      - The drift bench trimmed at the corner's temperature, because each ``reset`` reloads
        ``.temp``.
@@ -132,7 +132,7 @@ netlist of the core was simulated.
      - risk
      - None needed so far.
      - row ``settle_mismatch``: settle bench, 30 samples at slow, both ramps
-     - @A5@
+     - Shown. Every one of 30 samples at slow settles within 58.8 µs with the 1 µs ramp and before the supply reaches 1.62 V with the 1 ms ramp (@RUN@). The start sense was weakened (L = 4 µm) to release 0.1 V higher, after the stronger amplifier slowed start-up at tt.
    * - A6
      - The chain bench rang numerically after trim mode was left (trapezoidal integration).
      - minor
@@ -148,9 +148,9 @@ netlist of the core was simulated.
    * - A8
      - Gain margin is 8.0 dB at fast in normal mode, and the phase falls steeply past crossover.
      - serious
-     - @A8fix@
+     - Seventeen output-stage load units, a short second-stage device and a 69 kΩ nulling resistor.
      - row ``gain_margin`` (at least 10 dB), both modes, every corner
-     - @A8@
+     - Fixed. At least 13.6 dB in both modes at the three corners and 13.5 dB at the five crossings where the first amplifier had less than 10 dB (@RUN@); every crossing in ``make crossings``.
    * - A9
      - Supply rejection has humps at 18 to 42 Hz and near 80 kHz that the 1 kHz row does not
        see.
@@ -167,9 +167,9 @@ netlist of the core was simulated.
    * - A11
      - σ(δ) is 1.92 mV over 200 seeds, and two seeds miss the trimmed row after trim.
      - serious
-     - @A11fix@
+     - The P cascodes, which dominated σ(δ) while P1 and P2 sat in triode, now sit over a P stack near saturation; M1 and M2 are six L = 20 µm, W = 32 µm devices in series at 0.4 µA, and Rm is 48 MΩ in two cells. Per-device sensitivities predicted 0.64 mV.
      - ``make trim-seeds`` (200 seeds at tt), recorded in doc/runs/trim-seeds.txt
-     - @A11@
+     - @TRIMSEEDS@
    * - A12
      - The leaf cells' xschem schematics are typed out by a general generator and do not read as
        schematics.

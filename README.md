@@ -18,6 +18,7 @@ core directly during the production trim.
                                             └── multiplier: Cs from VOUT to G2, Rm from G2 to G1,
                                                 M1 cascoded diode fed by P1, M2 cascoded at VOUT
                                                 fed by P2, TRIM_MODE shorts Rm and the bias filters
+ power-up hold ──► closes the same bypass for 2 to 4 ms after the supply comes up
 ```
 
 | Pin | Direction | Function |
@@ -28,33 +29,61 @@ core directly during the production trim.
 | TRIM[5:0] | input | trim code, 32 is the mid code, code up moves VOUT up |
 | TRIM_MODE | input | high shorts the filter resistor, Rm and the bias-line filters for the production trim |
 
+The bandgap core, its trim string and the error amplifier are one drawn cell, tupref_core
+(layout/tupref_core.tcl, about 220 by 260 µm, 56,689 µm²). The other blocks are schematics.
+
+![Drawn core](doc/tupref_core.png)
+
+
 ## Results
 
-All figures are from the schematic (transistors with junction areas and estimated wire loads) and
-come from the CI run of commit c2c4f1a (`.ci/run` in a fresh clone, `signoff run
-signoff/tupref.toml`, verdict SIGNOFF OPEN), except the seed sweep, which names its own run.
+The rows below come from @RUN@. The core is simulated as its extracted layout (capacitance only)
+in every row; the start-up, bias, filter and hold are schematics with estimated wire loads.
+Verdicts: `signoff/tupref.toml` SIGNOFF OPEN (only the model and sequencer rows open),
+`signoff/tupref_core.toml` SIGNOFF PASS, `signoff/crossings.toml` SIGNOFF PASS.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| VOUT, mid code, after power-up (function_typ, function) | 1.176 to 1.224 V at tt, 1.14 to 1.26 V | 1.1982 V | 1.1948 V | 1.1944 V |
-| Supply current (idd) | at most 20 µA at tt | 9.14 µA | | |
-| Core settling after the supply crosses 1.62 V, 1 µs / 1 ms ramp (settle) | at most 200 µs | 36.7 / 0 µs | 79.3 / 0 µs | 54.0 / 0 µs |
-| Phase margin, normal / trim mode (pm) | at least 45° | 70.3° / 65.4° | 74.2° / 70.6° | 64.0° / 58.9° |
-| Error after the production trim, 30 seeds (trimmed) | at most 3 mV | 2.34 mV worst | | |
+| VOUT, mid code, after power-up (function_typ, function) | 1.176 to 1.224 V at tt, 1.14 to 1.26 V | 1.2005 V | 1.1962 V | 1.2008 V |
+| Supply current (idd) | at most 20 µA at tt | 9.86 µA | | |
+| Core settling after the supply crosses 1.62 V, 1 µs / 1 ms ramp (settle) | at most 200 µs | 48.3 / 0 µs | 45.6 / 0 µs | 44.2 / 0 µs |
+| Core settling, 30 mismatch samples, 1 µs ramp (settle_mismatch) | at most 200 µs | | 58.8 µs worst | |
+| VOUT within 1 mV after power-up in normal mode, 1 µs / 1 ms ramp (ready) | at most 10 ms | 0.45 / 0.24 ms | 0.58 / 0.42 ms | 0.37 / 0.15 ms |
+| Phase margin, normal / trim mode (pm) | at least 45° | 83.3° / 80.4° | 84.6° / 82.5° | 81.1° / 77.4° |
+| Gain margin, normal / trim mode (gain_margin) | at least 10 dB | 16.1 / 17.9 dB | 18.1 / 19.6 dB | 13.6 / 15.9 dB |
+| Error after the production trim, 30 seeds (trimmed) | at most 3 mV | 1.09 mV worst | | |
 | Trim search converges, 30 seeds (converged) | every seed | 30 of 30 | | |
-| Untrimmed error at mid code, 3σ about the mean (untrimmed) | printed | −22.4 to +15.6 mV | | |
-| Largest step between adjacent codes (lsb) | at most 4 mV | 2.29 mV | 1.78 mV | 3.14 mV |
-| Box-method drift, trimmed at 27 C (drift) | at most 60 ppm/C, stretch 30 | 26.3 ppm/C | 27.4 ppm/C | 36.2 ppm/C |
-| Output noise, 10 Hz to 100 kHz (noise) | at most 60 µV, stretch 30 at tt | 28.3 µV | 21.6 µV | 37.0 µV |
-| Filter −3 dB frequency (f3db) | at most 25 Hz | 12.1 Hz | 7.0 Hz | 22.5 Hz |
-| PSRR at 1 kHz at VOUT (psrr) | at least 60 dB | 69.5 dB | 66.1 dB | 67.8 dB |
+| Untrimmed error at mid code, 3σ about the mean (untrimmed) | printed | −17.6 to +16.8 mV | | |
+| Largest step between adjacent codes (lsb) | at most 4 mV | 2.31 mV | 1.76 mV | 2.93 mV |
+| Box-method drift, trimmed at 27 C (drift, trim_temperature) | at most 60 ppm/C, stretch 30 | 26.6 ppm/C | 22.3 ppm/C | 30.4 ppm/C |
+| Output noise, 10 Hz to 100 kHz (noise) | at most 60 µV, stretch 30 at tt | 29.4 µV | 23.3 µV | 37.2 µV |
+| Filter −3 dB frequency (f3db) | at most 25 Hz | 10.5 Hz | 6.0 Hz | 19.6 Hz |
+| PSRR at 1 kHz at VOUT (psrr) | at least 60 dB | 89.1 dB | 84.0 dB | 82.8 dB |
 | Model against transistors (model) | at most 1 mV | not built | | |
 | Sequencer bench, reset test, slack and routing (seq_*) | see the limits | not built | | |
 
-The drift stretch goal is missed at the fast corner. The behavioural model, the trim sequencer with
-its OpenROAD flow, the drawn core and the planted faults are not built yet; they stand in
-signoff/pending. Trimmed drift over the 30 mismatch seeds at typical is 24.7 to 49.4 ppm/C
-(`make drift-seeds`, recorded in docs/runs/drift-seeds.txt).
+The drawn core on its own (`signoff/tupref_core.toml`, same run) passes DRC in the kit's KLayout
+deck and in Magic, matches its schematic in Netgen, and gives a largest step of @LSB@ at tt, slow
+and fast on the extracted netlist. Its planted fault (an emitter contact left out of the PNP array)
+is caught by LVS, and the macro's (the Rm switch driven by the inverted trim signal) by the f3db
+row.
+
+The drift stretch goal is missed at the fast corner by 0.4 ppm/C. The behavioural model, the trim
+sequencer with its OpenROAD flow and the planted faults in the model and the logic are not built
+yet; they stand in signoff/pending.
+
+### Longer runs
+
+These run outside CI, on the core's schematic, and their records are in doc/runs/.
+
+| Run | Command | Result |
+|---|---|---|
+| Production trim, 200 seeds at tt | `make trim-seeds` | @TRIMSEEDS@ |
+| Trimmed drift, 30 seeds at tt, slow and fast | `make drift-seeds` | @DRIFTSEEDS@ |
+| Short benches at ten crossings of process, supply, temperature and passives | `make crossings` | @CROSSINGS@ |
+
+signoff/crossings.toml keeps as CI rows the crossings where a block failed in the first design:
+PSRR at three low-supply crossings, drift at sf and fs, and gain margin at five crossings.
 
 ## Layout of the repository
 
@@ -62,25 +91,29 @@ signoff/pending. Trimmed drift over the 30 mismatch seeds at typical is 24.7 to 
 |---|---|
 | design/ | device lists of the leaf cells (`*.net`) and the hand-written macro `tupref.sp` |
 | xschem/ | schematics and symbols, generated from design/ by tools/net2sch.py |
-| tools/ | schematic generator, Rm simulation netlist writer, measurement code |
+| layout/ | the Magic script that draws tupref_core |
+| tools/ | schematic generator, Rm simulation netlist writer, measurement code, seed summaries, layout plot |
 | benches/ | ngspice decks of every bench and the production trim |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
-| tests/ | measurement and Rm tests with their cases |
-| docs/ | design notes, the design review and recorded long runs |
+| signoff/ | sign-off configurations, the locked limits and the list of open items |
+| tests/ | measurement, seed-summary and Rm tests with their cases, and the planted faults |
+| doc/ | design notes, the design review (design_review.rst), recorded long runs, the layout plot |
 
 ## Setting up and running
 
-A fresh machine needs ngspice 45, xschem, Python 3, make, the sky130A kit under `$PDK_ROOT` and
-`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+A fresh machine needs ngspice 45, xschem, Magic, Netgen, KLayout, Python 3, make, the sky130A kit
+under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
+from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the list in
+signoff/pending.
 
 The whole chain at typical, from power-up, printing VOUT and the supply current:
 
     make chain
 
-The tests: the measurement and Rm tests, then `signoff run` on each configuration in signoff/:
+The tests: the measurement, seed-summary and Rm tests, then `signoff run` on each configuration
+in signoff/ (about 35 minutes on 8 cores):
 
     make check
 
-`make drift-seeds` runs the production trim and the drift sweep on the 30 mismatch seeds (about
-three minutes on 8 cores) and records the result in docs/runs/drift-seeds.txt.
+`make layout` draws the core into build/layout/tupref_core.gds, and `make layout-plot` redraws
+doc/tupref_core.png from it. `make trim-seeds`, `make drift-seeds` and `make crossings` are the
+longer runs above.

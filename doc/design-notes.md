@@ -79,6 +79,36 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   switch with its gate at 0 V stays off, as the first try showed), and VOUT at 20 ms is within
   0.4 mV of its trim-mode value at every corner.
 
+- σ(δ) was 1.70 mV over 30 seeds (trim bench, tt). A per-device sensitivity run (scratch, tt)
+  put 1.35 mV of it on the P cascodes D1 and D2 (64 um^2 each), because P1 and P2 sat deep in
+  triode, so every mV of cascode offset moved their current; M and P added 0.99 and 0.70 mV. The
+  filter now runs at 0.4 uA with P1 and P2 near saturation on a wider stack, M1 and M2 as six
+  L = 20 um, W = 32 um devices in series, Rm at 48 MOhm and a wide-swing replica: 0.735 mV over 30
+  seeds (trim bench, tt, before the merge with the new amplifier).
+- With the cascodes at L = 8 to 20 um, PSRR at fast fell to 58.8 dB (psrr bench). In this kit the
+  pfet_01v8 output conductance at L = 5 to 20 um is four to five times that at L = 4 um (33 to 40
+  against 7.4 nS at 0.4 uA, scratch sweep, tt and ff hot). The cascodes are L = 4 um.
+- bias_pc followed VDD only to -40 dB through its NMOS sinks' output conductance. The sinks are
+  now cascoded on bias_nc, which is fed from bias_amp so that the bias has no second stable
+  state; the cascodes' gate-drain overlap to VOUT and gate1 set the next floor, so D is W = 32 um.
+- Giving P1 and P2 only 0.15 V of drop, for cascode headroom, lowered PSRR (tt 66.2 dB, ff hot low
+  57.8 dB): the stack went deep into triode and the cascode's gain collapsed. About 0.2 V across a
+  wider stack (five L = 20 um, W = 80 um) keeps both.
+- bias_p sat at 0.118 V at ss, -40 C, 1.62 V, its mirror device out of headroom. The wider P
+  lowers its VSG: 0.36 V there now.
+- Before the power-up hold, VOUT was still 13 mV low 20 ms after a normal-mode power-up (powerup
+  bench, tt). The hold (tupref_hold) closes the bypass for 2 to 4 ms.
+- The hold's first re-arm device, an lvt PMOS with its well on the timer node, made operating
+  points fail gmin and source stepping; ngspice fell back to a transient operating point, which
+  left VOUT at 0.46 V and an untrimmed error of -743 mV on three seeds (trim bench, tt). A
+  pfet_01v8 whose source junction goes to vdd now re-arms the timer.
+- With L = 1 um devices the Schmitt trigger drew 7 to 16 uA while the timer crossed its threshold
+  (scratch hold bench). L = 8 um: 0.8 to 2.0 uA at the edge and 0.05 nA static at fast.
+- With the Schmitt trigger in the macro, dynamic gmin stepping fails on almost every operating
+  point and true gmin stepping completes, so the 30-seed trim takes about twice as long. With the
+  extracted core an operating point takes about five times as long again; CI's run of the macro
+  takes about 17 minutes, and the long runs simulate the core's schematic.
+
 ## Core and amplifier
 
 - An NMOS of L = 50 um stops ngspice ("could not find a valid modelname"): the continuous models
