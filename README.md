@@ -74,7 +74,7 @@ yet; they stand in signoff/pending.
 
 ### Longer runs
 
-These run outside CI, on the core's schematic, and their records are in doc/runs/.
+These run outside CI, on the extracted core as CI's rows do, and their records are in doc/runs/.
 
 | Run | Command | Result |
 |---|---|---|

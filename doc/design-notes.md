@@ -106,8 +106,13 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   (scratch hold bench). L = 8 um: 0.8 to 2.0 uA at the edge and 0.05 nA static at fast.
 - With the Schmitt trigger in the macro, dynamic gmin stepping fails on almost every operating
   point and true gmin stepping completes, so the 30-seed trim takes about twice as long. With the
-  extracted core an operating point takes about five times as long again; CI's run of the macro
-  takes about 17 minutes, and the long runs simulate the core's schematic.
+  extracted core the trim takes about 100 s a seed, and CI's run of the macro about 17 minutes.
+- With the core's schematic in place of its extraction (`--schematic`), true gmin stepping in the
+  trim prints singular-matrix warnings at nodes between the res_xhigh_po cells (gate_middle,
+  bias_p_middle), and the trim procedure, which fails on any such line, gave no value for those
+  seeds (trim bench, tt, first seeds of a 200-seed run). The extracted core's runs print none. The
+  long runs therefore simulate the extracted core, as CI does; the cause in the stepping is not
+  yet found.
 
 ## Core and amplifier
 
