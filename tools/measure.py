@@ -344,6 +344,26 @@ def tian_loop_gain(v_return, v_forward, i_return, i_forward):
     return gains
 
 
+def _unwrapped_loop(freqs_hz, loop_gain):
+    """Sorted frequencies, loop gains and the phase of T followed continuously from the lowest
+    frequency, where it must lie within +-90 deg (negative feedback)."""
+    freqs = _real_list("freqs_hz", freqs_hz)
+    gains = _complex_list("loop_gain", loop_gain)
+    freqs, gains = _sorted_curve("freqs_hz", freqs, "loop_gain", gains)
+    _positive("freqs_hz", freqs)
+    for value in gains:
+        if value == 0:
+            raise ValueError("loop gain is zero at some point")
+    phase = [cmath.phase(gains[0])]
+    if abs(phase[0]) >= math.pi / 2:
+        raise ValueError(
+            f"phase of T at the lowest frequency is {math.degrees(phase[0]):.1f} deg: "
+            "positive feedback or a swapped sign")
+    for index in range(1, len(gains)):
+        phase.append(phase[-1] + cmath.phase(gains[index] / gains[index - 1]))
+    return freqs, gains, phase
+
+
 def unity_crossings(freqs_hz, loop_gain):
     """Every frequency where |T| crosses 1, with the phase margin there.
 
@@ -353,22 +373,9 @@ def unity_crossings(freqs_hz, loop_gain):
     interpolated linearly in log|T| and log f between the two points
     around each crossing. Returns [(f_hz, margin_deg), ...].
     """
-    freqs = _real_list("freqs_hz", freqs_hz)
-    gains = _complex_list("loop_gain", loop_gain)
-    freqs, gains = _sorted_curve("freqs_hz", freqs, "loop_gain", gains)
-    _positive("freqs_hz", freqs)
-    for value in gains:
-        if value == 0:
-            raise ValueError("loop gain is zero at some point")
+    freqs, gains, phase = _unwrapped_loop(freqs_hz, loop_gain)
     if abs(gains[0]) <= 1:
         raise ValueError(f"|T| = {abs(gains[0]):.6g} at the lowest frequency: no gain to cross")
-    phase = [cmath.phase(gains[0])]
-    if abs(phase[0]) >= math.pi / 2:
-        raise ValueError(
-            f"phase of T at the lowest frequency is {math.degrees(phase[0]):.1f} deg: "
-            "positive feedback or a swapped sign")
-    for index in range(1, len(gains)):
-        phase.append(phase[-1] + cmath.phase(gains[index] / gains[index - 1]))
 
     crossings = []
     for index in range(1, len(gains)):
@@ -392,20 +399,7 @@ def gain_margin_db(freqs_hz, loop_gain):
     gives a negative margin. |T| and frequency are interpolated linearly in
     phase and log f between the two points around each crossing.
     """
-    freqs = _real_list("freqs_hz", freqs_hz)
-    gains = _complex_list("loop_gain", loop_gain)
-    freqs, gains = _sorted_curve("freqs_hz", freqs, "loop_gain", gains)
-    _positive("freqs_hz", freqs)
-    for value in gains:
-        if value == 0:
-            raise ValueError("loop gain is zero at some point")
-    phase = [cmath.phase(gains[0])]
-    if abs(phase[0]) >= math.pi / 2:
-        raise ValueError(
-            f"phase of T at the lowest frequency is {math.degrees(phase[0]):.1f} deg: "
-            "positive feedback or a swapped sign")
-    for index in range(1, len(gains)):
-        phase.append(phase[-1] + cmath.phase(gains[index] / gains[index - 1]))
+    freqs, gains, phase = _unwrapped_loop(freqs_hz, loop_gain)
 
     margins = []
     for index in range(1, len(gains)):
