@@ -5,8 +5,8 @@ The plan was reviewed before any circuit existed (R1 to R9, with three further c
 second reading), and the design was reviewed again after its first landing (A1 to A13), on the
 schematic, with runs outside CI at crossings of process, supply, temperature and passives, on 200
 mismatch seeds and on waveforms. Each finding is listed with the test or run that now covers it.
-The status column names the run that gave each figure; "schematic" and "extracted core" say which
-netlist of the core was simulated.
+The status column names the run that gave each figure. In the CI run the core is its extracted
+layout and the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ netlist of the core was simulated.
      - serious
      - Matched NMOS cascodes on one bias for M1 and M2, and P1 cascoded like P2.
      - filter bench (``delta_mv``) at each corner; trimmed row
-     - Fixed. δ = +0.12 mV (tt), +0.22 (slow), +0.30 (fast), within the 0.5 mV budget (filter bench, ``signoff sim`` of the final filter, schematic).
+     - Fixed. δ = +0.12 mV (tt), +0.22 (slow), +0.30 (fast), within the 0.5 mV budget (filter bench, CI run of commit bcddf72).
    * - R2
      - Random δ from the mirrors' mismatch exceeds the reach of the normal-mode neighbours.
      - serious
@@ -37,14 +37,14 @@ netlist of the core was simulated.
      - serious
      - An NMOS switch shorts Rm in trim mode.
      - chain bench from power-up in trim mode at every corner; pm row in trim mode
-     - Fixed. The chain bench powers up in trim mode and VOUT ends at 1.2005 V (tt), 1.1962 (slow), 1.2008 (fast); trim-mode margin 80.4°, 82.5°, 77.4° (@RUN@).
+     - Fixed. The chain bench powers up in trim mode and VOUT ends at 1.2005 V (tt), 1.1962 (slow), 1.2008 (fast); trim-mode margin 80.4°, 82.5°, 77.4° (CI run of commit bcddf72).
    * - R4
      - The W3p40 PNP's zero-TC voltage is 1.23 V, so a trim to 1.200 V leaves about 80 ppm/C.
      - serious
      - W0p68L0p68 array; the core runs at its own zero-TC voltage near 1.22 V and a divider gives
        1.200 V to the filter.
      - drift row at every corner; ``tail_vsd_v`` of the stability bench at slow
-     - Fixed. Drift 26.6 ppm/C (tt), 22.3 (slow), 30.4 (fast) (@RUN@); tail VSD 0.67 V at slow.
+     - Fixed. Drift 26.6 ppm/C (tt), 22.3 (slow), 30.4 (fast) (CI run of commit bcddf72); tail VSD 0.238 V at slow (plan: 0.12 V).
    * - R5
      - A PTAT trim of the amplifier's offset leaves drift that the corner rows never see.
      - serious
@@ -56,14 +56,14 @@ netlist of the core was simulated.
      - serious
      - LSB of 2.3 mV at 27 C; lvt PMOS switches of at most 1 % of their segment.
      - lsb row at every corner, on the schematic and on the extracted core; model row
-     - Fixed on transistors. Largest step 2.31 mV (tt), 1.76 (slow), 2.93 (fast) in the macro (@RUN@); the model row is not built yet.
+     - Fixed on transistors. Largest step 2.31 mV (tt), 1.76 (slow), 2.93 (fast) in the macro (CI run of commit bcddf72); the model row is not built yet.
    * - R7
      - The noise budget missed the floor above the multiplier's zero and understated the core.
      - serious
      - Core at 1.5 µA a branch; 40 pF of gate on VOUT rolls off the floor; the noise bench lists
        the largest contributors.
      - noise row at every corner
-     - Fixed. 29.4 µV (tt), 23.3 (slow), 37.2 (fast) (@RUN@); Rm's two cells give 9.4 µV each at tt.
+     - Fixed. 29.4 µV (tt), 23.3 (slow), 37.2 (fast) (CI run of commit bcddf72); Rm's two cells give 9.35 µV each at tt, the largest contributors.
    * - R8
      - A 16-bit error word overflows during the search, and a neighbour can wrap from 63 to 0.
      - serious
@@ -75,7 +75,7 @@ netlist of the core was simulated.
      - serious
      - The settle bench takes t0 = tramp·1.62/VDD from the source ramp.
      - settle row at slow
-     - Fixed. 45.6 µs for the 1 µs ramp and 0 µs for the 1 ms ramp at slow (@RUN@).
+     - Fixed. 45.6 µs for the 1 µs ramp and 0 µs for the 1 ms ramp at slow (CI run of commit bcddf72).
    * - C1
      - The model's bit weights are fixed while the transistors' are PTAT, and a comparison at the
        corner's own temperature alone would not see it.
@@ -104,20 +104,20 @@ netlist of the core was simulated.
      - serious
      - A power-up hold (tupref_hold): a 72 MΩ res_xhigh_po timer on 60 pF of NMOS gate, the bias lines' own resistor and capacitor type, into a Schmitt trigger, NOR-ed with TRIM_MODE. It keeps the filter bypassed for 2 to 4 ms after power-up, at least 1 ms after the bias lines settle, and re-arms when the supply goes away.
      - powerup bench, row ``ready`` (at most 10 ms) at every corner, both ramps; chain bench
-     - Fixed. VOUT within 1 mV in 0.15 to 0.58 ms at every corner and both ramps (@RUN@); the chain bench no longer shows a wrong-way step when trim mode is left. The core's start-up overshoot now reaches VOUT through the bypass: up to 50.4 mV with the 1 µs ramp and 10.3 mV with the 1 ms ramp (``overshoot_mv`` of the powerup bench, @RUN@).
+     - Fixed. VOUT within 1 mV in 0.15 to 0.58 ms at every corner and both ramps (CI run of commit bcddf72); the chain bench no longer shows a wrong-way step when trim mode is left. The core's start-up overshoot now reaches VOUT through the bypass: up to 50.4 mV with the 1 µs ramp and 10.3 mV with the 1 ms ramp (``overshoot_mv`` of the powerup bench, CI run of commit bcddf72).
    * - A2
      - PSRR at 1 kHz misses 60 dB at three crossings (P2's cascode and the bias mirror out of
        headroom at 1.62 V).
      - serious
      - The filter runs at 0.4 µA with P1 and P2 near saturation across a wider source stack, their cascodes at L = 4 µm (the kit's pfet output conductance is four to five times lower there than at 5 to 20 µm), a wide-swing source replica, and cascoded bias sinks; bias_p rises from 0.12 to 0.36 V at ss, −40 C, 1.62 V.
      - signoff/crossings.toml, psrr rows at those three crossings; ``make crossings``
-     - Fixed. 70.5, 72.8 and 79.2 dB at the three crossings (signoff/crossings.toml, @RUN@).
+     - Fixed. 70.5, 72.8 and 79.2 dB at the three crossings (signoff/crossings.toml, CI run of commit bcddf72).
    * - A3
      - Drift reaches 131 ppm/C at fs: the amplifier's mirror-side input device in triode at 105 C.
      - serious
      - A two-gate mirror load of W/L 0.64 and a second-stage device at the mirror's VGS. The pair keeps at least 0.226 V of VSD at 105 C and 1.62 V at all five process corners.
      - signoff/crossings.toml, drift rows at sf and fs
-     - Fixed. Drift 22.9 ppm/C at fs and 30.9 at sf (signoff/crossings.toml, @RUN@).
+     - Fixed. Drift 22.9 ppm/C at fs and 30.9 at sf (signoff/crossings.toml, CI run of commit bcddf72).
    * - A4
      - The drift bench trimmed at the corner's temperature, because each ``reset`` reloads
        ``.temp``.
@@ -125,14 +125,14 @@ netlist of the core was simulated.
      - The trim sets 27 C after every reset, and each of its operating points prints the
        temperature it ran at.
      - row ``trim_temperature`` (drift.trim_temp_c = 27) at every corner and at sf and fs
-     - Fixed; the drift rows at slow and fast now come from a trim at 27 C (drift bench, slow:
-       27.8 ppm/C where 27.4 was printed before, schematic, ``signoff sim`` of this change).
+     - Fixed. Every operating point of the trim ran at 27 C at tt, slow, fast, sf and fs; drift
+       26.6, 22.3 and 30.4 ppm/C at tt, slow and fast (CI run of commit bcddf72).
    * - A5
      - The start-up's release margin at the slow corner is not shown under mismatch.
      - risk
      - None needed so far.
      - row ``settle_mismatch``: settle bench, 30 samples at slow, both ramps
-     - Shown. Every one of 30 samples at slow settles within 58.8 µs with the 1 µs ramp and before the supply reaches 1.62 V with the 1 ms ramp (@RUN@). The start sense was weakened (L = 4 µm) to release 0.1 V higher, after the stronger amplifier slowed start-up at tt.
+     - Shown. Every one of 30 samples at slow settles within 58.8 µs with the 1 µs ramp and before the supply reaches 1.62 V with the 1 ms ramp (CI run of commit bcddf72). The start sense was weakened (L = 4 µm) to release 0.1 V higher, after the stronger amplifier slowed start-up at tt.
    * - A6
      - The chain bench rang numerically after trim mode was left (trapezoidal integration).
      - minor
@@ -144,13 +144,13 @@ netlist of the core was simulated.
      - minor
      - The tupref_rm cells are found by their instance names in the macro.
      - noise bench's contributor lines
-     - Fixed; the top five are unchanged (Rm 20.0 µV at tt, schematic).
+     - Fixed. Rm's two cells lead the listing at 9.35 µV each at tt (CI run of commit bcddf72).
    * - A8
      - Gain margin is 8.0 dB at fast in normal mode, and the phase falls steeply past crossover.
      - serious
      - Seventeen output-stage load units, a short second-stage device and a 69 kΩ nulling resistor.
      - row ``gain_margin`` (at least 10 dB), both modes, every corner
-     - Fixed. At least 13.6 dB in both modes at the three corners and 13.5 dB at the five crossings where the first amplifier had less than 10 dB (@RUN@); every crossing in ``make crossings``.
+     - Fixed. At least 13.6 dB in both modes at the three corners and 13.5 dB at the five crossings where the first amplifier had less than 10 dB (CI run of commit bcddf72); every crossing in ``make crossings``.
    * - A9
      - Supply rejection has humps at 18 to 42 Hz and near 80 kHz that the 1 kHz row does not
        see.

@@ -37,7 +37,7 @@ The bandgap core, its trim string and the error amplifier are one drawn cell, tu
 
 ## Results
 
-The rows below come from @RUN@. The core is simulated as its extracted layout (capacitance only)
+The rows below come from the CI run of commit bcddf72 (`.ci/run` in a fresh clone with an empty HOME, 36 minutes on 8 cores, with a long run sharing the machine for its first half). The core is simulated as its extracted layout (capacitance only)
 in every row; the start-up, bias, filter and hold are schematics with estimated wire loads.
 Verdicts: `signoff/tupref.toml` SIGNOFF OPEN (only the model and sequencer rows open),
 `signoff/tupref_core.toml` SIGNOFF PASS, `signoff/crossings.toml` SIGNOFF PASS.
@@ -63,7 +63,7 @@ Verdicts: `signoff/tupref.toml` SIGNOFF OPEN (only the model and sequencer rows 
 | Sequencer bench, reset test, slack and routing (seq_*) | see the limits | not built | | |
 
 The drawn core on its own (`signoff/tupref_core.toml`, same run) passes DRC in the kit's KLayout
-deck and in Magic, matches its schematic in Netgen, and gives a largest step of @LSB@ at tt, slow
+deck and in Magic, matches its schematic in Netgen, and gives a largest step of 2.31, 1.76 and 2.93 mV at tt, slow
 and fast on the extracted netlist. Its planted fault (an emitter contact left out of the PNP array)
 is caught by LVS, and the macro's (the Rm switch driven by the inverted trim signal) by the f3db
 row.
