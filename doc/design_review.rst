@@ -50,7 +50,7 @@ layout and the other blocks are schematics.
      - serious
      - Input pair sized for σ(Vos) of about 0.3 mV; trimmed drift recorded over 30 seeds.
      - ``make drift-seeds`` at tt, slow and fast
-     - @DRIFTSEEDS@
+     - Not rerun on this design. On the extracted core one drift run takes about 8 minutes a seed, and the 90 seeds did not fit this round beside the 200-seed trim and the crossings. doc/runs/drift-seeds.txt is still the first design's record (24.7 to 49.4 ppm/C over 30 seeds at tt). Scratch runs outside the project's records, on the schematic with the redesigned amplifier and the first filter, gave 20.3 to 42.7 ppm/C at tt and 20.0 to 51.9 ppm/C at fast over 30 seeds.
    * - R6
      - The trim switches' on-resistance breaks the binary weights and the bits' independence.
      - serious
@@ -169,7 +169,7 @@ layout and the other blocks are schematics.
      - serious
      - The P cascodes, which dominated σ(δ) while P1 and P2 sat in triode, now sit over a P stack near saturation; M1 and M2 are six L = 20 µm, W = 32 µm devices in series at 0.4 µA, and Rm is 48 MΩ in two cells. Per-device sensitivities predicted 0.64 mV.
      - ``make trim-seeds`` (200 seeds at tt), recorded in doc/runs/trim-seeds.txt
-     - @TRIMSEEDS@
+     - Fixed. σ(δ) 0.561 mV over 200 seeds at tt, mean +0.006 mV, and every seed converges and trims within 1.13 mV (``make trim-seeds``, doc/runs/trim-seeds.txt); 0.487 mV over CI's 30 seeds (CI run of commit bcddf72).
    * - A12
      - The leaf cells' xschem schematics are typed out by a general generator and do not read as
        schematics.
