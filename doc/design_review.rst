@@ -150,7 +150,7 @@ layout and the other blocks are schematics.
      - serious
      - Seventeen output-stage load units, a short second-stage device and a 69 kΩ nulling resistor.
      - row ``gain_margin`` (at least 10 dB), both modes, every corner
-     - Fixed. At least 13.6 dB in both modes at the three corners and 13.5 dB at the five crossings where the first amplifier had less than 10 dB (CI run of commit bcddf72). Scratch runs outside the records, before the filter's redesign, gave at least 13.6 dB at all ten crossings; the stability call of ``make crossings`` is not in this round's record.
+     - Fixed. At least 13.6 dB in both modes at the three corners and 13.5 dB at the five crossings where the first amplifier had less than 10 dB (CI run of commit bcddf72). At least 13.5 dB in both modes at all ten crossings (stability bench, doc/runs/crossings.txt).
    * - A9
      - Supply rejection has humps at 18 to 42 Hz and near 80 kHz that the 1 kHz row does not
        see.
