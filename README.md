@@ -80,7 +80,7 @@ These run outside CI, on the extracted core as CI's rows do, and their records a
 |---|---|---|
 | Production trim, 200 seeds at tt | `make trim-seeds` | 200 of 200 converge and none misses: worst 1.13 mV after trim, σ(δ) 0.561 mV (mean +0.006 mV, −1.31 to +1.44 mV), untrimmed σ 5.83 mV about a mean of +0.37 mV (doc/runs/trim-seeds.txt) |
 | Trimmed drift, 30 seeds at tt, slow and fast | `make drift-seeds` | not rerun on this design (about 8 minutes a seed on the extracted core); doc/runs/drift-seeds.txt is the first design's record, 24.7 to 49.4 ppm/C at tt |
-| Short benches at ten crossings of process, supply, temperature and passives | `make crossings` | codes, psrr, filter and noise at all ten crossings, and drift at sf and fs: then stability in both modes and settle with the 1 µs ramp at all ten as separate commands: every figure within the specification's limits (PSRR at least 70.5 dB, largest step at most 2.94 mV, −3 dB at most 19.6 Hz, noise at most 37.3 µV, settling at most 70.3 µs, phase margin at least 77.1°, gain margin at least 13.5 dB; doc/runs/crossings.txt) |
+| Short benches at ten crossings of process, supply, temperature and passives | `make crossings` | codes, psrr, filter and noise at all ten crossings, and drift at sf and fs, by the target; stability in both modes and settle with the 1 µs ramp at all ten, as separate commands. Every figure within the specification's limits (PSRR at least 70.5 dB, largest step at most 2.94 mV, −3 dB at most 19.6 Hz, noise at most 37.3 µV, settling at most 70.3 µs, phase margin at least 77.1°, gain margin at least 13.5 dB; doc/runs/crossings.txt) |
 
 signoff/crossings.toml keeps as CI rows the crossings where a block failed in the first design:
 PSRR at three low-supply crossings, drift at sf and fs, and gain margin at five crossings.
