@@ -251,14 +251,7 @@ def settle_time(times_s, values, t0_s, tolerance):
     final = levels[-1]
     if final == 0:
         raise ValueError("the final value is zero, so a relative band has no width")
-    width = band * abs(final)
-    for index in range(len(times) - 1, 0, -1):
-        if abs(levels[index - 1] - final) > width:
-            edge = final + width if levels[index - 1] > final else final - width
-            fraction = (edge - levels[index - 1]) / (levels[index] - levels[index - 1])
-            leave = times[index - 1] + fraction * (times[index] - times[index - 1])
-            return max(0.0, leave - t0)
-    return 0.0
+    return settle_time_band(times, levels, t0, band * abs(final))
 
 
 def settle_time_band(times_s, values, t0_s, band):
