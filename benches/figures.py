@@ -44,21 +44,22 @@ def rm_instances():
     return names
 
 
+def supply_crossing_s():
+    """When the source ramp passes 1.62 V; at the slow corner the pin itself never does."""
+    return float(os.environ["SIGNOFF_TRAMP"]) * 1.62 / float(os.environ["SIGNOFF_VDD"])
+
+
 # BENCHES
 
 def settle():
-    tramp = float(os.environ["SIGNOFF_TRAMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     time, vref = only_vector("settle.txt")
-    t0 = tramp * 1.62 / vdd
+    t0 = supply_crossing_s()
     return [("settle_us", 1e6 * measure.settle_time(time, vref, t0, 0.01))]
 
 
 def powerup():
-    tramp = float(os.environ["SIGNOFF_TRAMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     time, vout = only_vector("powerup.txt")
-    t0 = tramp * 1.62 / vdd
+    t0 = supply_crossing_s()
     return [("ready_ms", 1e3 * measure.settle_time_band(time, vout, t0, READY_BAND_V)),
             ("overshoot_mv", 1e3 * measure.overshoot(time, vout, t0))]
 
