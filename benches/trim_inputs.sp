@@ -1,17 +1,13 @@
 * Trim code inputs for the benches: code sets the six bits, each driven at the vdig level through 1 kOhm.
+* The bits are read from the node code, so a dc sweep of vcode steps through the codes.
 .param code=32
-.param b0={code-2*floor(code/2)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)}
-.param b5={floor(code/32)-2*floor(code/64)}
-vtrim0 trim_src0 0 {vdig*b0}
-vtrim1 trim_src1 0 {vdig*b1}
-vtrim2 trim_src2 0 {vdig*b2}
-vtrim3 trim_src3 0 {vdig*b3}
-vtrim4 trim_src4 0 {vdig*b4}
-vtrim5 trim_src5 0 {vdig*b5}
+vcode code 0 {code}
+btrim0 trim_src0 0 v={vdig}*(floor(v(code)+0.5)-2*floor(floor(v(code)+0.5)/2))
+btrim1 trim_src1 0 v={vdig}*(floor(floor(v(code)+0.5)/2)-2*floor(floor(v(code)+0.5)/4))
+btrim2 trim_src2 0 v={vdig}*(floor(floor(v(code)+0.5)/4)-2*floor(floor(v(code)+0.5)/8))
+btrim3 trim_src3 0 v={vdig}*(floor(floor(v(code)+0.5)/8)-2*floor(floor(v(code)+0.5)/16))
+btrim4 trim_src4 0 v={vdig}*(floor(floor(v(code)+0.5)/16)-2*floor(floor(v(code)+0.5)/32))
+btrim5 trim_src5 0 v={vdig}*(floor(floor(v(code)+0.5)/32)-2*floor(floor(v(code)+0.5)/64))
 rtrim0 trim_src0 TRIM[0] 1k
 rtrim1 trim_src1 TRIM[1] 1k
 rtrim2 trim_src2 TRIM[2] 1k

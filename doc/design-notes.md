@@ -197,3 +197,18 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   operating point prints the temperature it ran at (row trim_temperature).
 - The noise listing credited the kit's resistors named XR to Rm's cell, because it matched strip
   names alone. It now finds the tupref_rm cells by their instance names in the macro.
+
+- Every operating point of the macro on the extracted core took about 9 s, so the 64-code bench
+  ran for about 10 minutes a corner. Under the kit's compatibility mode (ngbehavior=hsa, which
+  sign-off sets) direct Newton fails even from the previous code's solution, and each point falls
+  back to gmin stepping; the 500 iterations that the configurations allowed before that fallback
+  (set for an older false state of the filter in a temperature sweep) were spent at every point.
+  A scratch sweep of codes 31 to 34 took 56 s with itl1 = itl2 = 500 and 21 s with ngspice's
+  defaults, with the same VREF to 1 uV; with the power-up hold removed, dynamic gmin stepping
+  succeeded where true gmin stepping was needed before, so the hold's 72 MOhm timer node is part
+  of the cause. With the defaults, codes and drift at tt took 3.5 minutes together instead of
+  about 18, with lsb 2.2905 mV and drift 26.649 ppm/C; drift at slow and fast gave 22.304 and
+  30.408 ppm/C as CI did; four trim seeds gave their kept codes and errors to 1 uV
+  (signoff sim on a copy of the configuration without the options, build/itl_default*). The
+  configurations now use ngspice's limits, and the codes deck sweeps the code in one `dc` of a
+  code source instead of an operating point from reset at each code.
