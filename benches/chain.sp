@@ -30,7 +30,10 @@ cload VOUT 0 2p
 .save v(VOUT) i(vsupply) v(xdut.vref)
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 tran 1u 20m
+wrdata chain.txt v(VOUT) v(xdut.vref)
 meas tran vref_trim_v avg v(xdut.vref) from=400u to=500u
 meas tran vout_trim_v avg v(VOUT) from=400u to=500u
 meas tran vout_v avg v(VOUT) from=19m to=20m

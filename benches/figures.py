@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure  # noqa: E402
 
 BAND_LOW_HZ, BAND_HIGH_HZ = 10.0, 100e3
+FLICKER_BAND_HZ = (0.1, 10.0)
 MACRO = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "tupref.sp")
 TRIMMED_MAX_MV = 3.0
 CONVERGED_MAX_MV = 2.0
@@ -80,7 +81,8 @@ def drift():
 def noise():
     freqs, density = only_vector("noise.txt")
     rms = measure.integrated_noise(freqs, density, BAND_LOW_HZ, BAND_HIGH_HZ)
-    lines = [("noise_uv", 1e6 * rms)]
+    flicker = measure.integrated_noise(freqs, density, *FLICKER_BAND_HZ)
+    lines = [("noise_uv", 1e6 * rms), ("noise_0p1_10hz_uv", 1e6 * flicker)]
     values = {}
     with open(os.path.join(folder(), "contributions.txt")) as handle:
         for line in handle:

@@ -12,7 +12,7 @@ cload VOUT 0 2p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-noise v(VOUT) vsupply dec 40 10 100k 1
+noise v(VOUT) vsupply dec 40 0.1 1meg 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2

@@ -10,7 +10,12 @@ cload VOUT 0 2p
 .nodeset v(xdut.vref)=1.2
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 ac dec 20 1 1meg
+let vout_gain_db = vdb(VOUT)
+let vref_gain_db = vdb(xdut.vref)
+wrdata psrr.txt vout_gain_db vref_gain_db
 meas ac vout_db find vdb(VOUT) at=1k
 meas ac vref_db find vdb(xdut.vref) at=1k
 let psrr = -vout_db
