@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON  ?= python3
 
-.PHONY: all schematics netlists rm layout layout-plot chain test check trim-seeds drift-seeds crossings clean
+.PHONY: all schematics netlists rm layout layout-plot chain test check trim-seeds drift-seeds crossings datasheet-runs datasheet clean
 all: schematics netlists rm layout
 
 # SCHEMATICS FROM DEVICE LISTS
@@ -100,6 +100,21 @@ crossings: all
 	  signoff sim signoff/crossings.toml stability --at trim_mode=0,1 --corner $$corners -j $(JOBS) --out build/crossings-stability || status=1; \
 	  exit $$status; } > doc/runs/crossings.txt 2>&1; \
 	status=$$?; cat doc/runs/crossings.txt; exit $$status
+
+# DATASHEET
+# The curves come from these runs, the trim seeds and the drift seeds at tt.
+DATASHEET_SIM := signoff sim doc/datasheet.toml
+DATASHEET_RUNS := build/datasheet build/datasheet-stability build/datasheet-powerup build/datasheet-load
+
+datasheet-runs: all
+	$(DATASHEET_SIM) noise psrr filter chain line --corner tt,slow,fast -j $(JOBS) --out build/datasheet
+	$(DATASHEET_SIM) stability --at trim_mode=0,1 --corner tt,slow,fast -j $(JOBS) --out build/datasheet-stability
+	$(DATASHEET_SIM) powerup --at tramp=1e-6,1e-3 --corner tt,slow,fast -j $(JOBS) --out build/datasheet-powerup
+	$(DATASHEET_SIM) load --corner tt,slow,fast -j $(JOBS) --out build/datasheet-load
+
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py --runs $(DATASHEET_RUNS) --trim build/trim-seeds \
+	  --drift build/drift-seeds-tt --out doc/figures
 
 clean:
 	rm -rf build

@@ -337,7 +337,7 @@ def tian_loop_gain(v_return, v_forward, i_return, i_forward):
     return gains
 
 
-def _unwrapped_loop(freqs_hz, loop_gain):
+def unwrapped_loop(freqs_hz, loop_gain):
     """Sorted frequencies, loop gains and the phase of T followed continuously from the lowest
     frequency, where it must lie within +-90 deg (negative feedback)."""
     freqs = _real_list("freqs_hz", freqs_hz)
@@ -366,7 +366,7 @@ def unity_crossings(freqs_hz, loop_gain):
     interpolated linearly in log|T| and log f between the two points
     around each crossing. Returns [(f_hz, margin_deg), ...].
     """
-    freqs, gains, phase = _unwrapped_loop(freqs_hz, loop_gain)
+    freqs, gains, phase = unwrapped_loop(freqs_hz, loop_gain)
     if abs(gains[0]) <= 1:
         raise ValueError(f"|T| = {abs(gains[0]):.6g} at the lowest frequency: no gain to cross")
 
@@ -392,7 +392,7 @@ def gain_margin_db(freqs_hz, loop_gain):
     gives a negative margin. |T| and frequency are interpolated linearly in
     phase and log f between the two points around each crossing.
     """
-    freqs, gains, phase = _unwrapped_loop(freqs_hz, loop_gain)
+    freqs, gains, phase = unwrapped_loop(freqs_hz, loop_gain)
 
     margins = []
     for index in range(1, len(gains)):
