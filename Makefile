@@ -5,29 +5,24 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON  ?= python3
 
-.PHONY: all schematics netlists rm layout layout-plot chain test check trim-seeds drift-seeds crossings clean
-all: schematics netlists rm layout
+.PHONY: all netlists rm layout layout-plot chain test check trim-seeds drift-seeds crossings clean
+all: netlists rm layout
 
-# SCHEMATICS FROM DEVICE LISTS
-schematics: $(CELLS:%=xschem/%.sch) $(CHILDREN:%=xschem/%.sch)
-
-xschem/%.sch xschem/%.sym: design/%.net tools/net2sch.py
-	$(PYTHON) tools/net2sch.py $(if $(filter $*,$(CHILDREN)),--child) $< xschem/
-
-# NETLISTS
+# NETLISTS FROM THE SCHEMATICS
 netlists: $(CELLS:%=build/xschem/%.spice)
 
-build/xschem/%.spice: xschem/%.sch
+# The symbol sets the port order of the subcircuit.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../build/xschem -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-build/xschem/tupref_core.spice: xschem/tupref_amp.sch xschem/tupref_amp.sym
+build/xschem/tupref_core.spice: $(CHILDREN:%=xschem/%.sch) $(CHILDREN:%=xschem/%.sym)
 
 # RM FOR SIMULATION
 rm: build/sim/tupref_rm.sp
 
-build/sim/tupref_rm.sp: tools/rm_netlist.py tools/net2sch.py design/tupref_rm.net
+build/sim/tupref_rm.sp: tools/rm_netlist.py build/xschem/tupref_rm.spice
 	@mkdir -p build/sim
 	$(PYTHON) tools/rm_netlist.py $@
 

@@ -9,7 +9,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-import net2sch  # noqa: E402
+import rm_netlist  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
@@ -42,10 +42,10 @@ def write(path, text):
 
 
 def devices(cell, model):
-    """(W, L) of every device of one kit model in a design/ device list."""
-    path = os.path.join(ROOT, "design", f"{cell}.net")
+    """(W, L) of every device of one kit model in a cell's netlist from its schematic."""
+    path = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
     found = []
-    for _, _, device_model, params, _ in net2sch.parse(path)[2]:
+    for _, _, device_model, params in rm_netlist.read_subckt(path, cell)[1]:
         if device_model == model:
             params = dict(param.lower().split("=", 1) for param in params)
             found.append((float(params["w"]), float(params["l"])))
