@@ -665,7 +665,7 @@ set x_vdd [expr {min($sw_left - 2.5, $x_buffers - 4.5, $x_tap2_riser - 1.5)}]
 set x_vss [expr {$x_vdd - 2.0}]
 
 # ERROR AMPLIFIER
-# Sizes as design/tupref_amp.net has them; a device of nf fingers is drawn as nf fingers.
+# Sizes as the amplifier's schematic has them; a device of nf fingers is drawn as nf fingers.
 set pair_type sky130_fd_pr__pfet_01v8_lvt
 set pair_l 8
 set pair_w 400
