@@ -203,6 +203,25 @@ class FilterResistor(unittest.TestCase):
         self.assertGreater(values["value_105"], values["value_-40"])
 
 
+class CellReader(unittest.TestCase):
+    def test_reads_strips_across_continuation_lines(self):
+        strips = rm_netlist.read_cell(os.path.join(CASES, "rm_xschem.spice"))
+        self.assertEqual(strips, [("XR1", ["a", "strip1", "sub"], 0.35, 204.0), ("XR2", ["strip1", "b", "sub"], 0.35, 102.0)])
+
+    def test_quoted_expression_is_one_word(self):
+        ports, found = rm_netlist.read_subckt(os.path.join(CASES, "rm_xschem.spice"), "other")
+        self.assertEqual(ports, ["vdd", "vss"])
+        self.assertEqual(found[0][1], ["vdd", "vdd", "vss", "vss"])
+        self.assertEqual(found[0][2], "sky130_fd_pr__nfet_01v8")
+
+    def test_bad_netlists_fail(self):
+        for case in ("rm_xschem_garbled.spice", "rm_xschem_open.spice", "missing.spice"):
+            with self.subTest(case=case), self.assertRaises(SystemExit):
+                rm_netlist.read_cell(os.path.join(CASES, case))
+        with self.assertRaises(SystemExit):
+            rm_netlist.read_subckt(os.path.join(CASES, "rm_xschem.spice"), "absent")
+
+
 class ResultParser(unittest.TestCase):
     def test_reads_values(self):
         self.assertEqual(parse_results("x\nRESULT a 1.5E+06\nRESULT b -2\n", ["a", "b"]), {"a": 1.5e6, "b": -2.0})
