@@ -7,12 +7,77 @@ E {}
 T {TUPREF FILTER} 40 -200 0 0 0.4 0.4 {layer=8}
 N 40 0 4600 0 {}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
-N 40 1500 4600 1500 {}
 C {iopin.sym} 40 1500 0 1 {name=p2 lab=vss}
+C {iopin.sym} 1070 150 0 1 {name=p11 lab=vin}
+C {iopin.sym} 4320 650 0 0 {name=p62 lab=vout}
+C {iopin.sym} 40 150 0 1 {name=p5 lab=trim_mode}
+C {iopin.sym} 40 250 0 1 {name=p6 lab=hold}
+C {iopin.sym} 1900 250 0 1 {name=p21 lab=bias_p}
+C {iopin.sym} 1900 560 0 1 {name=p25 lab=bias_pc}
+C {iopin.sym} 1900 1300 0 1 {name=p29 lab=bias_nc}
+C {iopin.sym} 3250 1360 0 1 {name=p63 lab=gate1}
+C {iopin.sym} 3450 1360 0 0 {name=p64 lab=gate2}
+C {iopin.sym} 2350 380 0 0 {name=p22 lab=bias_p_filtered}
+C {iopin.sym} 2300 740 0 1 {name=p28 lab=bias_pc_filtered}
+N 40 1500 4600 1500 {}
+C {sky130_fd_pr/res_high_po.sym} 1150 200 2 1 {name=R1 model=res_high_po spiceprefix=X W=0.35 L=250 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 1150 280 2 1 {name=R2 model=res_high_po spiceprefix=X W=0.35 L=250 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 1150 360 2 1 {name=R3 model=res_high_po spiceprefix=X W=0.35 L=250 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 1150 440 2 1 {name=R4 model=res_high_po spiceprefix=X W=0.35 L=250 mult=1 m=1}
 C {sky130_fd_pr/pfet_01v8.sym} 280 150 0 0 {name=Iap1 model=pfet_01v8 spiceprefix=X L=0.5 W=0.84 nf=1 mult=1 m=1}
 C {sky130_fd_pr/pfet_01v8.sym} 280 250 0 0 {name=Iap2 model=pfet_01v8 spiceprefix=X L=0.5 W=0.84 nf=1 mult=1 m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 280 420 0 0 {name=Ian1 model=nfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 560 420 0 1 {name=Ian2 model=nfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 780 250 0 0 {name=Ibp model=pfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 780 420 0 0 {name=Ibn model=nfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 330 0 0 {name=Tn model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1630 330 2 1 {name=Tp model=pfet_01v8 spiceprefix=X L=0.15 W=2 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3330 1050 0 0 {name=Sm model=nfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 310 0 0 {name=Sp model=nfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 620 0 0 {name=Sc model=nfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3950 720 2 1 {name=Cs model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=28 m=28}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 800 0 1 {name=M11 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 900 0 1 {name=M12 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 1000 0 1 {name=M13 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 1100 0 1 {name=M14 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 1200 0 1 {name=M15 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 1300 0 1 {name=M16 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 700 0 1 {name=C1 model=nfet_01v8 spiceprefix=X L=8 W=16 nf=2 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 800 0 0 {name=M21 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 900 0 0 {name=M22 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 1000 0 0 {name=M23 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 1100 0 0 {name=M24 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 1200 0 0 {name=M25 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 1300 0 0 {name=M26 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 700 0 0 {name=C2 model=nfet_01v8 spiceprefix=X L=8 W=16 nf=2 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 100 0 0 {name=Kc1 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 200 0 0 {name=Kc2 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 300 0 0 {name=Kc3 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 400 0 0 {name=Kc4 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 500 0 0 {name=Kc5 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 600 0 0 {name=Kc6 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=Kp model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1400 0 0 {name=Knc model=nfet_01v8 spiceprefix=X L=20 W=20 nf=2 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 700 0 0 {name=Ko1 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 800 0 0 {name=Ko2 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 900 0 0 {name=Ko3 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 1000 0 0 {name=Ko4 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 1100 0 0 {name=Ko5 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 1200 0 0 {name=Ko6 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 1300 0 0 {name=Ko7 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 1400 0 0 {name=Ko8 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 500 0 1 {name=P11 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 400 0 1 {name=P12 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 300 0 1 {name=P13 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 200 0 1 {name=P14 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 100 0 1 {name=P15 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 600 0 1 {name=D1 model=pfet_01v8 spiceprefix=X L=4 W=32 nf=2 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 500 0 0 {name=P21 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 400 0 0 {name=P22 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 300 0 0 {name=P23 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 200 0 0 {name=P24 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 100 0 0 {name=P25 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 600 0 0 {name=D2 model=pfet_01v8 spiceprefix=X L=4 W=32 nf=2 mult=1 m=1}
 N 300 120 300 0 {}
 N 300 150 320 150 {}
 N 320 150 320 120 {}
@@ -33,15 +98,11 @@ N 540 420 520 420 {}
 N 520 420 520 450 {}
 N 520 450 540 450 {}
 N 40 150 260 150 {}
-C {iopin.sym} 40 150 0 1 {name=p5 lab=trim_mode}
 N 40 250 260 250 {}
-C {iopin.sym} 40 250 0 1 {name=p6 lab=hold}
 N 260 420 240 420 {}
 C {lab_pin.sym} 240 420 0 0 {name=l7 lab=trim_mode}
 N 580 420 600 420 {}
 C {lab_pin.sym} 600 420 0 1 {name=l8 lab=hold}
-C {sky130_fd_pr/pfet_01v8.sym} 780 250 0 0 {name=Ibp model=pfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 780 420 0 0 {name=Ibn model=nfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
 N 800 220 800 0 {}
 N 800 250 820 250 {}
 N 820 250 820 220 {}
@@ -68,19 +129,14 @@ T {second inverter,
 full vdd swing} 880 180 0 0 0.18 0.18 {layer=4}
 T {second inverter} 880 460 0 0 0.18 0.18 {layer=4}
 N 1070 150 1650 150 {}
-C {iopin.sym} 1070 150 0 1 {name=p11 lab=vin}
 N 1150 150 1150 170 {}
-C {sky130_fd_pr/res_high_po.sym} 1150 200 2 1 {name=R1 model=res_high_po spiceprefix=X W=0.35 L=250 mult=1 m=1}
 N 1130 200 1090 200 {}
-C {sky130_fd_pr/res_high_po.sym} 1150 280 2 1 {name=R2 model=res_high_po spiceprefix=X W=0.35 L=250 mult=1 m=1}
 N 1150 230 1150 250 {}
 C {lab_pin.sym} 1150 240 0 1 {name=l12 lab=rs1}
 N 1130 280 1090 280 {}
-C {sky130_fd_pr/res_high_po.sym} 1150 360 2 1 {name=R3 model=res_high_po spiceprefix=X W=0.35 L=250 mult=1 m=1}
 N 1150 310 1150 330 {}
 C {lab_pin.sym} 1150 320 0 1 {name=l13 lab=rs2}
 N 1130 360 1090 360 {}
-C {sky130_fd_pr/res_high_po.sym} 1150 440 2 1 {name=R4 model=res_high_po spiceprefix=X W=0.35 L=250 mult=1 m=1}
 N 1150 390 1150 410 {}
 C {lab_pin.sym} 1150 400 0 1 {name=l14 lab=rs3}
 N 1130 440 1090 440 {}
@@ -91,8 +147,6 @@ N 1150 520 1750 520 {}
 C {lab_pin.sym} 1750 520 0 1 {name=l16 lab=vout}
 T {250 kOhm strip, 4 for 1 MOhm;
 R2 to R4 the same} 1010 560 0 0 0.18 0.18 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 330 0 0 {name=Tn model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1630 330 2 1 {name=Tp model=pfet_01v8 spiceprefix=X L=0.15 W=2 nf=1 mult=1 m=1}
 N 1400 300 1400 150 {}
 N 1400 360 1400 520 {}
 N 1650 300 1650 150 {}
@@ -109,18 +163,14 @@ T {bypass, weak
 at 1.2 V} 1420 380 0 0 0.18 0.18 {layer=4}
 T {bypass, about
 10 kOhm on} 1670 380 0 0 0.18 0.18 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=Kp model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
 N 2040 70 2040 0 {}
 N 2040 70 2040 130 {}
 N 2000 100 1980 100 {}
 N 1980 100 1980 250 {}
 N 1900 250 2100 250 {}
-C {iopin.sym} 1900 250 0 1 {name=p21 lab=bias_p}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 310 0 0 {name=Sp model=nfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
 N 2100 280 2100 250 {}
 N 2100 340 2100 380 {}
 N 2100 380 2350 380 {}
-C {iopin.sym} 2350 380 0 0 {name=p22 lab=bias_p_filtered}
 N 2060 310 2040 310 {}
 C {lab_pin.sym} 2040 310 0 0 {name=l23 lab=trim}
 N 2100 310 2140 310 {}
@@ -131,8 +181,6 @@ T {bias_p filter short;
 NMOS, since the line
 sits at 0.3 to 0.95 V} 2200 290 0 0 0.18 0.18 {layer=4}
 N 1900 560 2100 560 {}
-C {iopin.sym} 1900 560 0 1 {name=p25 lab=bias_pc}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 620 0 0 {name=Sc model=nfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
 N 2100 590 2100 560 {}
 N 2100 650 2100 700 {}
 N 2100 700 2540 700 {}
@@ -141,30 +189,23 @@ C {lab_pin.sym} 2040 620 0 0 {name=l26 lab=trim}
 N 2100 620 2140 620 {}
 C {lab_pin.sym} 2140 620 0 1 {name=l27 lab=vss}
 N 2300 700 2300 740 {}
-C {iopin.sym} 2300 740 0 1 {name=p28 lab=bias_pc_filtered}
 T {bias_pc filter short} 2200 600 0 0 0.18 0.18 {layer=4}
 N 2600 0 2600 70 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 100 0 0 {name=Kc1 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
 N 2600 70 2600 130 {}
 N 2600 130 2600 170 {}
 N 2560 100 2540 100 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 200 0 0 {name=Kc2 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
 N 2600 170 2600 230 {}
 N 2600 230 2600 270 {}
 N 2560 200 2540 200 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 300 0 0 {name=Kc3 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
 N 2600 270 2600 330 {}
 N 2600 330 2600 370 {}
 N 2560 300 2540 300 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 400 0 0 {name=Kc4 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
 N 2600 370 2600 430 {}
 N 2600 430 2600 470 {}
 N 2560 400 2540 400 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 500 0 0 {name=Kc5 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
 N 2600 470 2600 530 {}
 N 2600 530 2600 570 {}
 N 2560 500 2540 500 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 600 0 0 {name=Kc6 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
 N 2600 570 2600 630 {}
 N 2560 600 2540 600 {}
 N 2540 100 2540 700 {}
@@ -175,37 +216,9 @@ to Kc6: 6.6 pF units} 2710 80 0 0 0.18 0.18 {layer=4}
 N 1900 1300 1980 1300 {}
 N 1980 1300 1980 1400 {}
 N 1980 1400 2060 1400 {}
-C {iopin.sym} 1900 1300 0 1 {name=p29 lab=bias_nc}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 1400 0 0 {name=Knc model=nfet_01v8 spiceprefix=X L=20 W=20 nf=2 mult=1 m=1}
 N 2100 1370 2100 1430 {}
 N 2100 1430 2100 1500 {}
 T {3 pF to vss} 2210 1380 0 0 0.18 0.18 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 100 0 1 {name=P15 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 200 0 1 {name=P14 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 300 0 1 {name=P13 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 400 0 1 {name=P12 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 500 0 1 {name=P11 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3580 100 0 0 {name=P25 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3580 200 0 0 {name=P24 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3580 300 0 0 {name=P23 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3580 400 0 0 {name=P22 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3580 500 0 0 {name=P21 model=pfet_01v8 spiceprefix=X L=20 W=80 nf=8 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 600 0 1 {name=D1 model=pfet_01v8 spiceprefix=X L=4 W=32 nf=2 mult=1 m=1}
-C {sky130_fd_pr/pfet_01v8.sym} 3580 600 0 0 {name=D2 model=pfet_01v8 spiceprefix=X L=4 W=32 nf=2 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 700 0 1 {name=C1 model=nfet_01v8 spiceprefix=X L=8 W=16 nf=2 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 700 0 0 {name=C2 model=nfet_01v8 spiceprefix=X L=8 W=16 nf=2 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 800 0 1 {name=M11 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 900 0 1 {name=M12 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 1000 0 1 {name=M13 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 1100 0 1 {name=M14 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 1200 0 1 {name=M15 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 1300 0 1 {name=M16 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 800 0 0 {name=M21 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 900 0 0 {name=M22 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 1000 0 0 {name=M23 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 1100 0 0 {name=M24 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 1200 0 0 {name=M25 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 1300 0 0 {name=M26 model=nfet_01v8 spiceprefix=X L=20 W=32 nf=4 mult=1 m=1}
 N 3100 70 3100 0 {}
 N 3100 100 3080 100 {}
 N 3080 100 3080 70 {}
@@ -332,7 +345,6 @@ N 3250 650 3250 1300 {}
 C {lab_wire.sym} 3180 650 0 0 {name=l56 lab=gate1}
 N 3450 760 3450 1300 {}
 C {lab_pin.sym} 3450 760 0 1 {name=l57 lab=gate2}
-C {sky130_fd_pr/nfet_01v8.sym} 3330 1050 0 0 {name=Sm model=nfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
 N 3350 1020 3350 1000 {}
 N 3350 1000 3450 1000 {}
 N 3350 1080 3350 1100 {}
@@ -360,7 +372,6 @@ for matching; M12 to M16: stack
 elements} 2770 790 0 0 0.18 0.18 {layer=4}
 T {mirror output, same
 as M1} 3750 790 0 0 0.18 0.18 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3950 720 2 1 {name=Cs model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=28 m=28}
 N 3600 650 4190 650 {}
 C {lab_wire.sym} 3760 650 0 0 {name=l60 lab=vout}
 N 3950 650 3950 690 {}
@@ -369,43 +380,32 @@ C {lab_pin.sym} 3950 780 0 0 {name=l61 lab=gate2}
 T {50 pF, bottom
 plate c1 on vout} 3970 790 0 0 0.18 0.18 {layer=4}
 N 4040 650 4040 1400 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 700 0 0 {name=Ko1 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
 N 4100 670 4100 730 {}
 N 4100 730 4100 770 {}
 N 4060 700 4040 700 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 800 0 0 {name=Ko2 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
 N 4100 770 4100 830 {}
 N 4100 830 4100 870 {}
 N 4060 800 4040 800 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 900 0 0 {name=Ko3 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
 N 4100 870 4100 930 {}
 N 4100 930 4100 970 {}
 N 4060 900 4040 900 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 1000 0 0 {name=Ko4 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
 N 4100 970 4100 1030 {}
 N 4100 1030 4100 1070 {}
 N 4060 1000 4040 1000 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 1100 0 0 {name=Ko5 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
 N 4100 1070 4100 1130 {}
 N 4100 1130 4100 1170 {}
 N 4060 1100 4040 1100 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 1200 0 0 {name=Ko6 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
 N 4100 1170 4100 1230 {}
 N 4100 1230 4100 1270 {}
 N 4060 1200 4040 1200 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 1300 0 0 {name=Ko7 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
 N 4100 1270 4100 1330 {}
 N 4100 1330 4100 1370 {}
 N 4060 1300 4040 1300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 1400 0 0 {name=Ko8 model=nfet_01v8 spiceprefix=X L=20 W=30 nf=2 mult=1 m=1}
 N 4100 1370 4100 1430 {}
 N 4100 1430 4100 1500 {}
 N 4060 1400 4040 1400 {}
 N 4040 650 4320 650 {}
-C {iopin.sym} 4320 650 0 0 {name=p62 lab=vout}
-C {iopin.sym} 3250 1360 0 1 {name=p63 lab=gate1}
 N 3250 1300 3250 1360 {}
-C {iopin.sym} 3450 1360 0 0 {name=p64 lab=gate2}
 N 3450 1300 3450 1360 {}
 T {Ko1 to Ko8: 5 pF
 units} 4210 680 0 0 0.18 0.18 {layer=4}

@@ -7,10 +7,24 @@ E {}
 T {TUPREF START-UP} 40 -420 0 0 0.4 0.4 {layer=8}
 N 40 -240 2440 -240 {}
 C {iopin.sym} 40 -240 0 1 {name=p1 lab=vdd}
-N 40 300 2440 300 {}
 C {iopin.sym} 40 300 0 1 {name=p2 lab=vss}
+C {iopin.sym} 40 -40 0 1 {name=p4 lab=vref}
+C {iopin.sym} 1660 -40 0 0 {name=p11 lab=va}
+C {iopin.sym} 2380 -40 0 0 {name=p14 lab=bias}
+N 40 300 2440 300 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -120 0 0 {name=pulls model=pfet_01v8 spiceprefix=X L=15 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 40 0 0 {name=senses model=nfet_01v8 spiceprefix=X L=4 W=0.42 nf=1 mult=1 m=1}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -120 0 0 {name=pull model=pfet_01v8 spiceprefix=X L=15 W=0.42 nf=1 mult=1 m=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 40 0 0 {name=sense model=nfet_01v8_lvt spiceprefix=X L=1 W=4 nf=1 mult=1 m=1}
+C {sky130_fd_pr/pnp_05v5.sym} 240 180 0 0 {name=diode model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -120 0 0 {name=invp model=pfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 560 40 0 0 {name=invn model=nfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -120 0 0 {name=tiltnp model=pfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 880 40 0 0 {name=tiltnn model=nfet_01v8 spiceprefix=X L=8 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -120 0 0 {name=tiltpp model=pfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 40 0 0 {name=tiltpn model=nfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 40 0 0 {name=kick model=nfet_01v8 spiceprefix=X L=8 W=0.42 nf=1 mult=1 m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -120 0 0 {name=tilt model=pfet_01v8 spiceprefix=X L=16 W=0.42 nf=1 mult=1 m=1}
 N 260 -90 260 10 {}
 N 220 -120 200 -120 {}
 N 200 -120 200 40 {}
@@ -23,8 +37,6 @@ N 260 40 280 40 {}
 N 280 40 280 100 {}
 C {lab_pin.sym} 280 100 0 1 {name=l3 lab=vss}
 N 40 -40 200 -40 {}
-C {iopin.sym} 40 -40 0 1 {name=p4 lab=vref}
-C {sky130_fd_pr/pnp_05v5.sym} 240 180 0 0 {name=diode model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
 N 260 70 260 150 {}
 N 260 210 260 300 {}
 N 220 180 220 300 {}
@@ -34,8 +46,6 @@ T {low threshold, so the diode sets
 most of the release level} 360 20 0 0 0.18 0.18 {layer=4}
 T {tracks the core's VEB} 360 160 0 0 0.18 0.18 {layer=4}
 C {lab_wire.sym} 320 -40 0 0 {name=l6 lab=sense}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -120 0 0 {name=invp model=pfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 560 40 0 0 {name=invn model=nfet_01v8 spiceprefix=X L=1 W=0.42 nf=1 mult=1 m=1}
 N 580 -90 580 10 {}
 N 540 -120 520 -120 {}
 N 520 -120 520 40 {}
@@ -53,8 +63,6 @@ N 580 120 260 120 {}
 T {pulls drive up once released} 680 -150 0 0 0.18 0.18 {layer=4}
 T {holds drive low while VREF is
 low} 680 20 0 0 0.18 0.18 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -120 0 0 {name=tiltnp model=pfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 880 40 0 0 {name=tiltnn model=nfet_01v8 spiceprefix=X L=8 W=0.42 nf=1 mult=1 m=1}
 N 900 -90 900 10 {}
 N 860 -120 840 -120 {}
 N 840 -120 840 40 {}
@@ -73,8 +81,6 @@ T {strong, wins for any drive below
 about 0.9 V} 1000 -150 0 0 0.18 0.18 {layer=4}
 T {weak, wins only with drive at
 vdd} 1000 20 0 0 0.18 0.18 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -120 0 0 {name=tiltpp model=pfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 40 0 0 {name=tiltpn model=nfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
 N 1220 -90 1220 10 {}
 N 1180 -120 1160 -120 {}
 N 1160 -120 1160 40 {}
@@ -91,7 +97,6 @@ N 900 -40 1160 -40 {}
 C {lab_wire.sym} 1080 -40 0 0 {name=l9 lab=tiltn}
 T {plain inverter} 1320 -150 0 0 0.18 0.18 {layer=4}
 T {plain inverter} 1320 20 0 0 0.18 0.18 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -120 0 0 {name=tilt model=pfet_01v8 spiceprefix=X L=16 W=0.42 nf=1 mult=1 m=1}
 N 1540 -150 1540 -240 {}
 N 1540 -120 1560 -120 {}
 N 1560 -120 1560 -150 {}
@@ -102,11 +107,8 @@ N 1440 -120 1500 -120 {}
 C {lab_wire.sym} 1380 -40 0 0 {name=l10 lab=tiltp}
 N 1540 -90 1540 -40 {}
 N 1540 -40 1660 -40 {}
-C {iopin.sym} 1660 -40 0 0 {name=p11 lab=va}
 T {tens of nA into va, a few mV
 across R1a} 1640 -150 0 0 0.18 0.18 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 -120 0 0 {name=pulls model=pfet_01v8 spiceprefix=X L=15 W=0.42 nf=1 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 40 0 0 {name=senses model=nfet_01v8 spiceprefix=X L=4 W=0.42 nf=1 mult=1 m=1}
 N 1900 -90 1900 10 {}
 N 1860 -120 1840 -120 {}
 N 1840 -120 1840 40 {}
@@ -126,7 +128,6 @@ fades to nA once released; L=20
 W=0.42 fails the ss model check} 2000 -170 0 0 0.18 0.18 {layer=4}
 T {weak, so it overpowers the pull-
 up only 0.1 V above threshold} 2000 20 0 0 0.18 0.18 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 40 0 0 {name=kick model=nfet_01v8 spiceprefix=X L=8 W=0.42 nf=1 mult=1 m=1}
 N 2260 70 2260 300 {}
 N 2260 40 2280 40 {}
 N 2280 40 2280 70 {}
@@ -137,7 +138,6 @@ N 2160 40 2220 40 {}
 C {lab_wire.sym} 2100 -40 0 0 {name=l13 lab=start}
 N 2260 10 2260 -40 {}
 N 2260 -40 2380 -40 {}
-C {iopin.sym} 2380 -40 0 0 {name=p14 lab=bias}
 T {about 1 uA from the bias diode} 2360 20 0 0 0.18 0.18 {layer=4}
 T {CORE SENSE} 160 -290 0 0 0.3 0.3 {layer=8}
 T {INVERTER ON THE DIODE} 480 -290 0 0 0.3 0.3 {layer=8}
