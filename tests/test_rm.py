@@ -9,7 +9,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-import net2sch  # noqa: E402
+import rm_netlist  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
@@ -42,10 +42,10 @@ def write(path, text):
 
 
 def devices(cell, model):
-    """(W, L) of every device of one kit model in a design/ device list."""
-    path = os.path.join(ROOT, "design", f"{cell}.net")
+    """(W, L) of every device of one kit model in a cell's netlist from its schematic."""
+    path = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
     found = []
-    for _, _, device_model, params, _ in net2sch.parse(path)[2]:
+    for _, _, device_model, params in rm_netlist.read_subckt(path, cell)[1]:
         if device_model == model:
             params = dict(param.lower().split("=", 1) for param in params)
             found.append((float(params["w"]), float(params["l"])))
@@ -201,6 +201,25 @@ class FilterResistor(unittest.TestCase):
                 expected = sum(high_value(width, length, celsius) for width, length in strips)
                 self.assertAlmostEqual(values[f"value_{celsius}"] / expected, 1.0, delta=0.01)
         self.assertGreater(values["value_105"], values["value_-40"])
+
+
+class CellReader(unittest.TestCase):
+    def test_reads_strips_across_continuation_lines(self):
+        strips = rm_netlist.read_cell(os.path.join(CASES, "rm_xschem.spice"))
+        self.assertEqual(strips, [("XR1", ["a", "strip1", "sub"], 0.35, 204.0), ("XR2", ["strip1", "b", "sub"], 0.35, 102.0)])
+
+    def test_quoted_expression_is_one_word(self):
+        ports, found = rm_netlist.read_subckt(os.path.join(CASES, "rm_xschem.spice"), "other")
+        self.assertEqual(ports, ["vdd", "vss"])
+        self.assertEqual(found[0][1], ["vdd", "vdd", "vss", "vss"])
+        self.assertEqual(found[0][2], "sky130_fd_pr__nfet_01v8")
+
+    def test_bad_netlists_fail(self):
+        for case in ("rm_xschem_garbled.spice", "rm_xschem_open.spice", "missing.spice"):
+            with self.subTest(case=case), self.assertRaises(SystemExit):
+                rm_netlist.read_cell(os.path.join(CASES, case))
+        with self.assertRaises(SystemExit):
+            rm_netlist.read_subckt(os.path.join(CASES, "rm_xschem.spice"), "absent")
 
 
 class ResultParser(unittest.TestCase):
