@@ -344,28 +344,38 @@ def model_vref(values, vdd, celsius, code):
 # COMPARISON
 
 def read_model_sweep(path):
+    with open(path) as handle:
+        try:
+            return read_model_sweep_text(handle.read())
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+
+
+def read_model_sweep_text(text):
     """The sweep testbench's output: {(celsius, code): volts} and its step response."""
     values, step = {}, {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
             if words[0] == "vout":
                 if len(words) != 4:
-                    raise ValueError(f"{path}: garbled line {line.strip()!r}")
+                    raise ValueError
                 values[(float(words[1]), int(words[2]))] = float(words[3])
             elif words[0] in ("step_pole_hz", "step_floor"):
                 if len(words) != 2:
-                    raise ValueError(f"{path}: garbled line {line.strip()!r}")
+                    raise ValueError
                 step[words[0]] = float(words[1])
+        except ValueError:
+            raise ValueError(f"garbled line {line.strip()!r}") from None
     expected = {(t, code) for t in TEMPERATURES_C for code in range(CODES)}
     if set(values) != expected:
-        raise ValueError(f"{path}: {len(values)} of {len(expected)} code and temperature points")
+        raise ValueError(f"{len(values)} of {len(expected)} code and temperature points")
     if set(step) != {"step_pole_hz", "step_floor"}:
-        raise ValueError(f"{path}: no step response")
+        raise ValueError("no step response")
     if not all(math.isfinite(value) for value in list(values.values()) + list(step.values())):
-        raise ValueError(f"{path}: a value is not finite")
+        raise ValueError("a value is not finite")
     return values, step
 
 
