@@ -15,9 +15,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import model_fit  # noqa: E402
 import seeds  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 SIZE = (6.0, 3.4)
 DPI = 90
 
@@ -37,7 +39,7 @@ def source(folder, bench):
 
 def vectors(folder, name):
     scale_name, scale, columns = measure.read_wrdata(os.path.join(folder, name))
-    return scale, dict(columns)
+    return scale, {column.lower(): values for column, values in columns}
 
 
 def figure(xlabel, ylabel, logx=False):
@@ -106,7 +108,7 @@ def line(run, out):
         supply, columns = vectors(folder, "line.txt")
         vout = columns["v(vout)"]
         middle = min(range(len(supply)), key=lambda index: abs(supply[index] - 1.8))
-        axis.plot(supply, [1e6 * (value - vout[middle]) for value in vout], label=corner)
+        axis.plot(supply, [1e6 * (value - vout[middle]) for value in vout], color=COLOURS[corner], label=corner)
     axis.legend(fontsize=8)
     axis.set_title("Line regulation, normal mode, mid code")
     save(fig, out, "line.png", source(folder, "line") + ", extracted core")
@@ -121,7 +123,7 @@ def noise(run, out):
         density = list(columns.values())[0]
         band = 1e6 * measure.integrated_noise(freqs, density, 10.0, 100e3)
         low = 1e6 * measure.integrated_noise(freqs, density, 0.1, 10.0)
-        axis.plot(freqs, [1e9 * value for value in density],
+        axis.plot(freqs, [1e9 * value for value in density], color=COLOURS[corner],
                   label=f"{corner}: {band:.1f} uV (10 Hz-100 kHz), {low:.1f} uV (0.1-10 Hz)")
     axis.legend(fontsize=7)
     axis.set_title("VOUT noise density, normal mode")
@@ -133,9 +135,10 @@ def psrr(run, out):
     for corner in CORNERS:
         folder = run_folder(run, "psrr", corner)
         freqs, columns = vectors(folder, "psrr.txt")
-        axis.plot(freqs, [-value for value in columns["vout_gain_db"]], label=f"VOUT, {corner}")
-        axis.plot(freqs, [-value for value in columns["vref_gain_db"]], linestyle=":",
-                  linewidth=0.8, label=f"core VREF, {corner}")
+        axis.plot(freqs, [-value for value in columns["vout_gain_db"]], color=COLOURS[corner],
+                  label=f"VOUT, {corner}")
+        axis.plot(freqs, [-value for value in columns["vref_gain_db"]], color=COLOURS[corner],
+                  linestyle=":", linewidth=0.8, label=f"core VREF, {corner}")
     axis.legend(fontsize=7, ncol=2)
     axis.set_title("Supply rejection, normal mode")
     save(fig, out, "psrr.png", source(folder, "psrr") + ", extracted core")
@@ -147,7 +150,7 @@ def filter_transfer(run, out):
         folder = run_folder(run, "filter", corner)
         freqs, columns = vectors(folder, "filter.txt")
         ratio = list(columns.values())[0]
-        axis.plot(freqs, [20 * math.log10(abs(value)) for value in ratio], label=corner)
+        axis.plot(freqs, [20 * math.log10(abs(value)) for value in ratio], color=COLOURS[corner], label=corner)
     axis.legend(fontsize=8)
     axis.set_title("Filter transfer, normal mode")
     save(fig, out, "filter.png", source(folder, "filter") + ", extracted core")
@@ -162,8 +165,10 @@ def loop_gain(run, out):
             loop = measure.tian_loop_gain(*columns.values())
             freqs, loop, angles = measure.unwrapped_loop(freqs, loop)
             label = f"{corner}, {'trim' if mode == '1.0' else 'normal'} mode"
-            gain.semilogx(freqs, [20 * math.log10(abs(value)) for value in loop], style, label=label)
-            phase.semilogx(freqs, [math.degrees(value) for value in angles], style, label=label)
+            gain.semilogx(freqs, [20 * math.log10(abs(value)) for value in loop], style,
+                          color=COLOURS[corner], label=label)
+            phase.semilogx(freqs, [math.degrees(value) for value in angles], style,
+                           color=COLOURS[corner], label=label)
     gain.set_ylabel("Loop gain (dB)")
     phase.set_ylabel("Phase (deg)")
     phase.set_xlabel("Frequency (Hz)")
@@ -181,10 +186,10 @@ def powerup(run, out):
             folder = run_folder(run, "powerup", corner, f"_tramp_{ramp}")
             time, columns = vectors(folder, "powerup.txt")
             normal.plot([1e3 * value for value in time], list(columns.values())[0], style,
-                        linewidth=0.8, label=f"{corner}, {float(ramp) * 1e6:g} us ramp")
+                        color=COLOURS[corner], linewidth=0.8, label=f"{corner}, {float(ramp) * 1e6:g} us ramp")
         chain = run_folder(run, "chain", corner)
         time, columns = vectors(chain, "chain.txt")
-        trim.plot([1e3 * value for value in time], columns["v(vout)"], linewidth=0.8, label=corner)
+        trim.plot([1e3 * value for value in time], columns["v(vout)"], linewidth=0.8, color=COLOURS[corner], label=corner)
     normal.set_title("Normal mode", fontsize=9)
     trim.set_title("Trim mode until 0.5 ms", fontsize=9)
     for axis in (normal, trim):
@@ -198,25 +203,21 @@ def powerup(run, out):
 
 
 def trim_codes(run, out):
-    """VREF against code at three temperatures, transistors and both models, from the model bench."""
+    """VOUT in trim mode against code at three temperatures, transistors and model, from the model bench."""
     fig, axis = figure("Trim code", "VOUT in trim mode (V)")
     folder = run_folder(run, "model", "tt")
-    code_sweep = os.path.join(folder, "codes.txt")
-    if not os.path.exists(code_sweep):
-        raise ValueError(f"{folder}: no codes.txt")
-    rows = []
-    with open(code_sweep) as handle:
-        header = handle.readline().split()
-        for line in handle:
-            rows.append(dict(zip(header, map(float, line.split()))))
-    for temp in sorted({row["temp_c"] for row in rows}):
-        points = sorted((row["code"], row) for row in rows if row["temp_c"] == temp)
-        codes = [code for code, _ in points]
-        axis.plot(codes, [row["transistors_v"] for _, row in points], linewidth=1.0, label=f"transistors, {temp:g} C")
-        axis.plot(codes, [row["icarus_v"] for _, row in points], "k.", markersize=2)
-    axis.plot([], [], "k.", markersize=2, label="model")
+    vdd = 1.8
+    model, step = model_fit.read_model_sweep(os.path.join(folder, "model_icarus.txt"))
+    for index, celsius in enumerate(model_fit.TEMPERATURES_C):
+        sweep = model_fit.read_sweep(os.path.join(folder, model_fit.sweep_files()[celsius]), celsius,
+                                     vdd, model_fit.other_supply(vdd))
+        codes = list(range(model_fit.CODES))
+        axis.plot(codes, [sweep[(vdd, code)] for code in codes], linewidth=1.0,
+                  label=f"transistors, {celsius:g} C")
+        axis.plot(codes, [model[(celsius, code)] for code in codes], "k.", markersize=2,
+                  label="model (Icarus)" if index == 0 else None)
     axis.legend(fontsize=7)
-    axis.set_title("Trim characteristic, tt")
+    axis.set_title("Trim characteristic at 1.8 V, tt")
     save(fig, out, "trim_codes.png", source(folder, "model") + ", extracted core and model")
 
 
