@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON  ?= python3
 
-.PHONY: all schematics netlists rm layout layout-plot chain test check trim-seeds drift-seeds crossings clean
+.PHONY: all schematics netlists rm layout layout-plot chain seq flow test check trim-seeds drift-seeds crossings clean
 all: schematics netlists rm layout
 
 # SCHEMATICS FROM DEVICE LISTS
@@ -46,6 +46,15 @@ build/layout/tupref_core.gds: layout/tupref_core.tcl
 layout-plot: build/layout/tupref_core.gds
 	@mkdir -p doc
 	$(PYTHON_KLAYOUT) tools/layout_plot.py $< doc/tupref_core.png
+
+# TRIM SEQUENCER
+# The bench in Icarus and Verilator with the reset test, into build/seq; the OpenROAD flow with
+# slack at slow and fast, into build/flow.
+seq:
+	sh benches/seq.sh
+
+flow:
+	sh flow/run.sh
 
 # MAIN JOB AND TESTS
 chain: all
