@@ -108,13 +108,15 @@ crossings: all
 # DATASHEET
 # The curves come from these runs, the trim seeds and the drift seeds at tt.
 DATASHEET_SIM := signoff sim doc/datasheet.toml
-DATASHEET_RUNS := build/datasheet build/datasheet-stability build/datasheet-powerup build/datasheet-load
+DATASHEET_RUNS := build/datasheet build/datasheet-stability build/datasheet-powerup build/datasheet-load \
+                  build/datasheet-model
 
 datasheet-runs: all
 	$(DATASHEET_SIM) noise psrr filter chain line --corner tt,slow,fast -j $(JOBS) --out build/datasheet
 	$(DATASHEET_SIM) stability --at trim_mode=0,1 --corner tt,slow,fast -j $(JOBS) --out build/datasheet-stability
 	$(DATASHEET_SIM) powerup --at tramp=1e-6,1e-3 --corner tt,slow,fast -j $(JOBS) --out build/datasheet-powerup
 	$(DATASHEET_SIM) load --corner tt,slow,fast -j $(JOBS) --out build/datasheet-load
+	$(DATASHEET_SIM) model --corner tt,slow,fast -j $(JOBS) --out build/datasheet-model
 
 datasheet:
 	$(PYTHON) tools/datasheet_plots.py --runs $(DATASHEET_RUNS) --trim build/trim-seeds \
