@@ -212,3 +212,52 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   (signoff sim on a copy of the configuration without the options, build/itl_default*). The
   configurations now use ngspice's limits, and the codes deck sweeps the code in one `dc` of a
   code source instead of an operating point from reset at each code.
+
+## Schematics
+
+- The leaf cells were first typed out from device lists in a six-column grid, with a label on
+  every pin. They are now drawn by function (supplies at top and bottom, signal from left to
+  right, matched devices side by side) and are the cells' sources. Before the device lists were
+  removed, each new netlist was compared with the old one in Netgen and line by line: every
+  device, size and node name matches (298 devices in seven cells).
+- Listing the instances in drawing order moved one step of the codes bench by 6 uV (lsb 2.30091
+  against 2.30691 mV, tt): xschem writes instances in file order, and ngspice's equation order
+  moved one operating point. The instances and ports are listed in the old order, and the codes
+  bench gives 2.30691 mV again.
+- Slips in the first drafts that the comparison caught: the amplifier's bias iopin was missing
+  (xschem wrote a netlist but exited 10, so `make netlists` failed); the filter's NMOS stacks were
+  joined drain to drain, which put the M1 and M2 stacks on vss; a gate wire crossed the mirror's
+  diode tie without ending on it, which splits the net in xschem; and two nodes of the bias cell
+  were left open.
+
+## Model
+
+- On the whole macro every point of a `dc` sweep over code or temperature falls back to gmin
+  stepping, 9 to 12 s a point. Scratch runs traced it to the filter's M1 stack under its
+  low-voltage cascode C1 (removing C1, or making M1 one device, cures it) and to the hold's timer
+  node; the design is unchanged. `gminsteps=10` landed a point on a false state (VREF 0.788 V), so
+  the model bench steps the codes by a quasi-static transient instead, 1 ms a code, which agrees
+  with an operating point from reset within 0.2 uV.
+- With 40 us a code and 1 ns edges the transient sweep read the LSB 12 % low: each bit flip kicks
+  VOUT by about 10 mV for tens of us. Holds are 1 ms with 1 us edges, sampled 1 us before the
+  next code.
+- The first model fault, the bottom switch S5 drawn as a standard-threshold device, cut bit 5
+  from 71.9 to 66.2 mV but left err_mv at 0.094 mV (tt): the string hangs from vtop, so the bottom
+  switch's terminals do not move with the code, and the fit absorbs the change. The fault is on
+  S4, whose voltage bit 5 moves, and gives 4.77 mV (model bench, tt, on a patched copy).
+- Codes 0 and 2^k cannot identify an interaction between two bits, so the model's interaction
+  term is the one the fit can see, a change of every weight with supply.
+
+## Trim sequencer
+
+- Icarus 13 accepts only a literal as the override of a `string` parameter, so the bench could not
+  hand each case's file name to the model. Each case runs in its own folder, where the model reads
+  tupref_model.par, with the case, supply and reset time as plusargs.
+- Reading the first draft showed that a search ending at code 63 took the centre from the register
+  that was being written on the same edge. The pair and neighbour steps now use one combinational
+  nearer-code and nearer-error pair.
+- With the reading taken from meas_uv[15:0] on a scratch edit, three cases kept codes 64 mV off
+  with fail low (R8). The 22-bit word passes them.
+- A wrapped neighbour at code 63 leaves the kept code unchanged, because code 0 is never nearer.
+  The bench therefore checks that the normal-mode readings are exactly the clamped neighbours, each
+  read once, and that check catches the planted fault.
