@@ -185,20 +185,25 @@ def powerup(run, out):
         for ramp, style in (("1e-06", "-"), ("0.001", "--")):
             folder = run_folder(run, "powerup", corner, f"_tramp_{ramp}")
             time, columns = vectors(folder, "powerup.txt")
-            normal.plot([1e3 * value for value in time], list(columns.values())[0], style,
+            vout = list(columns.values())[0]
+            normal.plot([1e3 * value for value in time], [1e3 * (value - vout[-1]) for value in vout], style,
                         color=COLOURS[corner], linewidth=0.8, label=f"{corner}, {float(ramp) * 1e6:g} us ramp")
         chain = run_folder(run, "chain", corner)
         time, columns = vectors(chain, "chain.txt")
-        trim.plot([1e3 * value for value in time], columns["v(vout)"], linewidth=0.8, color=COLOURS[corner], label=corner)
+        vout = columns["v(vout)"]
+        trim.plot([1e3 * value for value in time], [1e3 * (value - vout[-1]) for value in vout],
+                  color=COLOURS[corner], linewidth=0.8, label=corner)
     normal.set_title("Normal mode", fontsize=9)
     trim.set_title("Trim mode until 0.5 ms", fontsize=9)
     for axis in (normal, trim):
         axis.set_xlabel("Time (ms)")
-        axis.set_ylabel("VOUT (V)")
+        axis.set_ylabel("VOUT - final value (mV)")
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=6)
-    normal.set_xlim(0, 8)
+    normal.set_xlim(0, 4)
+    normal.set_ylim(-20, 60)
     trim.set_xlim(0, 20)
+    trim.set_ylim(-5, 10)
     save(fig, out, "powerup.png", source(folder, "powerup") + "; " + source(chain, "chain") + ", extracted core")
 
 
