@@ -50,13 +50,13 @@ layout and the other blocks are schematics.
      - serious
      - Input pair sized for σ(Vos) of about 0.3 mV; trimmed drift recorded over 30 seeds.
      - ``make drift-seeds`` at tt, slow and fast
-     - Not rerun on this design. On the extracted core one drift run takes about 8 minutes a seed, and the 90 seeds did not fit this round beside the 200-seed trim and the crossings. doc/runs/drift-seeds.txt is still the first design's record (24.7 to 49.4 ppm/C over 30 seeds at tt). Scratch runs outside the project's records, on the schematic with the redesigned amplifier and the first filter, gave 20.3 to 42.7 ppm/C at tt and 20.0 to 51.9 ppm/C at fast over 30 seeds.
+     - Open. 30 seeds at each corner, trimmed at 27 C (``make drift-seeds``, doc/runs/drift-seeds.txt): tt 21.3 to 59.0 ppm/C, slow 21.3 to 49.1, fast 19.5 to 75.6. Fast seed 5 misses 60 ppm/C. Its amplifier offset is 0.42 mV (va − vb), which predicts about 9 ppm/C; rerun by hand with the kit's PNP IS mismatch switched off it drifts 45.3 ppm/C, with BF mismatch off 64.7, so the PNP array's mismatch, not the amplifier's, dominates. Listed in signoff/pending; no design attempt yet.
    * - R6
      - The trim switches' on-resistance breaks the binary weights and the bits' independence.
      - serious
      - LSB of 2.3 mV at 27 C; lvt PMOS switches of at most 1 % of their segment.
      - lsb row at every corner, on the schematic and on the extracted core; model row
-     - Fixed on transistors. Largest step 2.31 mV (tt), 1.76 (slow), 2.93 (fast) in the macro (CI run of commit bcddf72); the model row is not built yet.
+     - Fixed. Largest step 2.31 mV (tt), 1.76 (slow), 2.93 (fast) in the macro (CI run of commit bcddf72). The model, fitted from codes 0 and 2^k, matches all 64 codes at −40, 27 and 105 C within 0.085, 0.092 and 0.081 mV at tt, slow and fast, so the bits do not interact beyond that (model bench, build/datasheet-model). The planted model fault (S4 drawn as a standard-threshold device) makes them interact and reads 4.77 mV.
    * - R7
      - The noise budget missed the floor above the multiplier's zero and understated the core.
      - serious
@@ -69,7 +69,7 @@ layout and the other blocks are schematics.
      - serious
      - Signed 22-bit word; neighbours clamped to 0 and 63.
      - the sequencer's self-checking bench
-     - Not built yet: the sequencer stands in signoff/pending with this rule.
+     - Fixed. meas_uv is a signed 22-bit word, widened before its magnitude is taken, and the normal-mode neighbours are clamped; the sequencer's bench checks readings beyond ±32.8 mV of both signs, searches that end at 0 and 63, and that the normal-mode readings are exactly the clamped neighbours (seq bench, 0 failures in Icarus and Verilator). A 16-bit word on a scratch edit kept codes 64 mV off with fail low; the planted wrap at 63 gives 12 failures.
    * - R9
      - At the slow corner the supply never crosses 1.62 V, so a measure on the crossing finds none.
      - serious
@@ -83,7 +83,7 @@ layout and the other blocks are schematics.
      - Weights scale with absolute temperature; the model row compares all 64 codes at −40, 27
        and 105 C.
      - model bench
-     - Not built yet: the model stands in signoff/pending with this rule.
+     - Fixed. The model's weights are PTAT with their own corrections, and err_mv compares all 64 codes at the three temperatures in Icarus and Verilator: 0.085, 0.092 and 0.081 mV at tt, slow and fast (model bench, build/datasheet-model).
    * - C2
      - A loop broken at the amplifier's high-impedance output loses its load, so a printed 65° can
        be 35°.
@@ -97,7 +97,7 @@ layout and the other blocks are schematics.
      - serious
      - The search ends by comparing the final code with the one above.
      - trim bench (benches/trim_search.cir)
-     - Fixed on transistors; the sequencer carries the rule in its pending entry.
+     - Fixed on transistors and in the sequencer, whose search ends with the final code and the one above (seq bench).
    * - A1
      - A normal-mode power-up takes 36 to 123 ms to bring VOUT within 1 mV, and leaving trim mode
        early moves VOUT the wrong way first.
@@ -157,13 +157,13 @@ layout and the other blocks are schematics.
      - datasheet
      - None in this design step; the curve belongs in the datasheet.
      - the datasheet's PSRR curve from 1 Hz to 1 MHz
-     - Open: the datasheet is not written yet.
+     - Shown. The datasheet's PSRR curve from 1 Hz to 1 MHz at tt, slow and fast: 69 to 88 dB from 1 to 100 Hz, and a least rejection of 56 to 58 dB near 180 to 200 kHz, where the core's own rejection has fallen to about 17 dB (psrr bench, build/datasheet).
    * - A10
      - Below about 30 Hz VOUT is noisier than the filter's input, from Rm's noise through R·gm2.
      - datasheet
      - None: it is the architecture's; the 10 Hz to 100 kHz row does not cover it.
      - the datasheet's noise density and 0.1 to 10 Hz figure
-     - Open: the datasheet is not written yet.
+     - Shown. The noise bench sweeps from 0.1 Hz to 1 MHz and prints ``noise_0p1_10hz_uv``: 22.7, 23.0 and 21.9 µV rms from 0.1 to 10 Hz at tt, slow and fast, against 29.4, 23.3 and 37.2 µV from 10 Hz to 100 kHz (noise bench, build/datasheet); the datasheet shows the density.
    * - A11
      - σ(δ) is 1.92 mV over 200 seeds, and two seeds miss the trimmed row after trim.
      - serious
@@ -176,7 +176,7 @@ layout and the other blocks are schematics.
      - serious
      - Each leaf cell's schematic becomes its source, drawn by function.
      - LVS of the drawn core and the benches on the new netlists
-     - Open: planned with the model and the sequencer.
+     - Fixed. The seven cells are drawn by function in xschem and are the sources; the device lists and the generator are gone. Each new netlist matches the old one in Netgen and line by line (298 devices), LVS of the drawn core matches, and codes, stability and filter at tt give the old figures to the last digit printed.
    * - A13
      - The review table was not where the specification puts it.
      - minor

@@ -53,7 +53,8 @@ def figure(xlabel, ylabel, logx=False):
 
 
 def save(fig, out, name, source):
-    fig.text(0.99, 0.01, source, fontsize=6, ha="right", va="bottom", color="0.4")
+    fig.text(0.99, 0.01, f"{source}; drawn by tools/datasheet_plots.py", fontsize=6, ha="right",
+             va="bottom", color="0.4")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     path = os.path.join(out, name)
     fig.savefig(path)

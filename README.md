@@ -30,47 +30,58 @@ core directly during the production trim.
 | TRIM_MODE | input | high shorts the filter resistor, Rm and the bias-line filters for the production trim |
 
 The bandgap core, its trim string and the error amplifier are one drawn cell, tupref_core
-(layout/tupref_core.tcl, about 220 by 260 µm, 56,689 µm²). The other blocks are schematics.
+(layout/tupref_core.tcl, about 220 by 260 µm, 56,689 µm²). The other blocks are schematics. The
+datasheet, with its curves and application notes, is [doc/datasheet.md](doc/datasheet.md).
 
 ![Drawn core](doc/tupref_core.png)
 
 
 ## Results
 
-The rows below come from the CI run of commit bcddf72 (`.ci/run` in a fresh clone with an empty HOME, 36 minutes on 8 cores, with a long run sharing the machine for its first half). The core is simulated as its extracted layout (capacitance only)
-in every row; the start-up, bias, filter and hold are schematics with estimated wire loads.
-Verdicts: `signoff/tupref.toml` SIGNOFF OPEN (only the model and sequencer rows open),
-`signoff/tupref_core.toml` SIGNOFF PASS, `signoff/crossings.toml` SIGNOFF PASS.
+The rows below come from the CI run of commit d5658bb (`.ci/run` in a fresh clone with an empty HOME, exit 0 in 1,244 s, about 21 minutes on 8 cores while a 30-seed drift run used five of them). The core is simulated as its extracted layout (capacitance
+only) in every row; the start-up, bias, filter and hold are schematics with estimated wire loads.
+Verdicts: `signoff/tupref.toml`, `signoff/tupref_core.toml` and `signoff/crossings.toml` each SIGNOFF PASS, with all four planted faults caught; 137 unit tests pass.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | VOUT, mid code, after power-up (function_typ, function) | 1.176 to 1.224 V at tt, 1.14 to 1.26 V | 1.2005 V | 1.1962 V | 1.2008 V |
 | Supply current (idd) | at most 20 µA at tt | 9.86 µA | | |
 | Core settling after the supply crosses 1.62 V, 1 µs / 1 ms ramp (settle) | at most 200 µs | 48.3 / 0 µs | 45.6 / 0 µs | 44.2 / 0 µs |
-| Core settling, 30 mismatch samples, 1 µs ramp (settle_mismatch) | at most 200 µs | | 58.8 µs worst | |
+| Core settling, 30 mismatch samples, both ramps (settle_mismatch) | at most 200 µs | | 58.9 µs worst | |
 | VOUT within 1 mV after power-up in normal mode, 1 µs / 1 ms ramp (ready) | at most 10 ms | 0.45 / 0.24 ms | 0.58 / 0.42 ms | 0.37 / 0.15 ms |
 | Phase margin, normal / trim mode (pm) | at least 45° | 83.3° / 80.4° | 84.6° / 82.5° | 81.1° / 77.4° |
 | Gain margin, normal / trim mode (gain_margin) | at least 10 dB | 16.1 / 17.9 dB | 18.1 / 19.6 dB | 13.6 / 15.9 dB |
 | Error after the production trim, 30 seeds (trimmed) | at most 3 mV | 1.09 mV worst | | |
 | Trim search converges, 30 seeds (converged) | every seed | 30 of 30 | | |
 | Untrimmed error at mid code, 3σ about the mean (untrimmed) | printed | −17.6 to +16.8 mV | | |
-| Largest step between adjacent codes (lsb) | at most 4 mV | 2.31 mV | 1.76 mV | 2.93 mV |
+| Largest step between adjacent codes (lsb) | at most 4 mV | 2.29 mV | 1.76 mV | 2.92 mV |
 | Box-method drift, trimmed at 27 C (drift, trim_temperature) | at most 60 ppm/C, stretch 30 | 26.6 ppm/C | 22.3 ppm/C | 30.4 ppm/C |
 | Output noise, 10 Hz to 100 kHz (noise) | at most 60 µV, stretch 30 at tt | 29.4 µV | 23.3 µV | 37.2 µV |
 | Filter −3 dB frequency (f3db) | at most 25 Hz | 10.5 Hz | 6.0 Hz | 19.6 Hz |
 | PSRR at 1 kHz at VOUT (psrr) | at least 60 dB | 89.1 dB | 84.0 dB | 82.8 dB |
-| Model against transistors (model) | at most 1 mV | not built | | |
-| Sequencer bench, reset test, slack and routing (seq_*) | see the limits | not built | | |
+| Model against transistors, 64 codes at −40, 27 and 105 C, Icarus and Verilator (model) | at most 1 mV | 0.085 mV | 0.092 mV | 0.081 mV |
+| Sequencer bench failures, ten cases in Icarus and Verilator (seq_bench) | 0 | 0 | | |
+| Sequencer outputs unknown after reset, Icarus (seq_reset) | 0 | 0 | | |
+| Sequencer worst slack at the slow / fast Liberty corner, 5 % derate (seq_slack_slow, seq_slack_fast) | at least 0 | 1.389 / 0.129 ns | | |
+| Sequencer routing violations (seq_route) | 0 | 0 | | |
 
-The drawn core on its own (`signoff/tupref_core.toml`, same run) passes DRC in the kit's KLayout
-deck and in Magic, matches its schematic in Netgen, and gives a largest step of 2.31, 1.76 and 2.93 mV at tt, slow
-and fast on the extracted netlist. Its planted fault (an emitter contact left out of the PNP array)
-is caught by LVS, and the macro's (the Rm switch driven by the inverted trim signal) by the f3db
-row.
+The model and sequencer rows come from the behavioural model, the sequencer's rows from its
+bench, reset test and OpenROAD flow; the others from the transistors. The drawn core on its own
+(`signoff/tupref_core.toml`, same run) passes DRC in the kit's KLayout deck and in Magic, matches
+its schematic in Netgen, and gives a largest step of 2.29, 1.76 and 2.92 mV at tt, slow and fast
+on the extracted netlist. The crossing rows (`signoff/crossings.toml`, same run) give PSRR of at
+least 70.5 dB at the three low-supply crossings, drift of 30.9 (sf) and 22.9 ppm/C (fs), and a
+gain margin of at least 13.5 dB at five crossings.
 
-The drift stretch goal is missed at the fast corner by 0.4 ppm/C. The behavioural model, the trim
-sequencer with its OpenROAD flow and the planted faults in the model and the logic are not built
-yet; they stand in signoff/pending.
+The planted faults, each a patch that signoff applies to a copy: the Rm switch driven by the
+inverted trim signal (caught by the f3db row), the bit-4 trim switch drawn as a standard-threshold
+device in schematic and layout (caught by the model row), the wrap of the neighbour above code 63
+in the sequencer (caught by its bench), and an emitter contact left out of the PNP array (caught
+by LVS).
+
+The drift stretch goal is missed at the fast corner by 0.4 ppm/C; it gates nothing. Over 30
+mismatch seeds at the fast corner one seed drifts 75.6 ppm/C, over the 60 ppm/C limit (see the
+longer runs below); it stands in signoff/pending.
 
 ### Longer runs
 
@@ -79,8 +90,14 @@ These run outside CI, on the extracted core as CI's rows do, and their records a
 | Run | Command | Result |
 |---|---|---|
 | Production trim, 200 seeds at tt | `make trim-seeds` | 200 of 200 converge and none misses: worst 1.13 mV after trim, σ(δ) 0.561 mV (mean +0.006 mV, −1.31 to +1.44 mV), untrimmed σ 5.83 mV about a mean of +0.37 mV (doc/runs/trim-seeds.txt) |
-| Trimmed drift, 30 seeds at tt, slow and fast | `make drift-seeds` | not rerun on this design (about 8 minutes a seed on the extracted core); doc/runs/drift-seeds.txt is the first design's record, 24.7 to 49.4 ppm/C at tt |
-| Short benches at ten crossings of process, supply, temperature and passives | `make crossings` | codes, psrr, filter and noise at all ten crossings, and drift at sf and fs, by the target; stability in both modes and settle with the 1 µs ramp at all ten, as separate commands. Every figure within the specification's limits (PSRR at least 70.5 dB, largest step at most 2.94 mV, −3 dB at most 19.6 Hz, noise at most 37.3 µV, settling at most 70.3 µs, phase margin at least 77.1°, gain margin at least 13.5 dB; doc/runs/crossings.txt) |
+| Trimmed drift, 30 seeds at tt, slow and fast | `make drift-seeds` | tt 21.3 to 59.0 ppm/C (σ 8.8), slow 21.3 to 49.1 (σ 6.6), fast 19.5 to 75.6 (σ 13.9). One seed misses the 60 ppm/C that every seed must hold: fast seed 5, 75.6 ppm/C, listed in signoff/pending (doc/runs/drift-seeds.txt) |
+| Short benches at ten crossings of process, supply, temperature and passives | `make crossings` | codes, psrr, filter and noise at all ten crossings, drift at sf and fs, settle with both ramps and stability in both modes at all ten. Every figure within the specification's limits: PSRR at least 70.5 dB, largest step at most 2.92 mV, −3 dB at most 19.6 Hz, noise at most 37.3 µV, settling at most 70.3 µs (1 µs ramp; within 1 % before the supply reaches 1.62 V with the 1 ms ramp), phase margin at least 77.1°, gain margin at least 13.5 dB, drift 30.9 (sf) and 22.9 ppm/C (fs) (doc/runs/crossings.txt) |
+| The datasheet's runs | `make datasheet-runs` | line regulation, load, the curves' benches and the model bench at tt, slow and fast; figures in doc/datasheet.md |
+
+The trim seeds and the tt drift seeds ran with Newton limits of 500 iterations (the configuration
+up to commit 1d3f767); the slow and fast drift seeds, the crossings and the datasheet's runs ran
+with ngspice's own limits (commit 46ff1da and later). The circuits are the same throughout, and
+scratch runs with both settings gave the same figures to 1 µV (doc/design-notes.md).
 
 signoff/crossings.toml keeps as CI rows the crossings where a block failed in the first design:
 PSRR at three low-supply crossings, drift at sf and fs, and gain margin at five crossings.
@@ -89,31 +106,42 @@ PSRR at three low-supply crossings, drift at sf and fs, and gain margin at five 
 
 | Path | Contents |
 |---|---|
-| design/ | device lists of the leaf cells (`*.net`) and the hand-written macro `tupref.sp` |
-| xschem/ | schematics and symbols, generated from design/ by tools/net2sch.py |
+| xschem/ | the leaf cells' schematics and symbols, the cells' sources |
+| design/ | the macro, `tupref.sp`, hand-written SPICE |
 | layout/ | the Magic script that draws tupref_core |
-| tools/ | schematic generator, Rm simulation netlist writer, measurement code, seed summaries, layout plot |
-| benches/ | ngspice decks of every bench and the production trim |
+| model/ | the real-number behavioural model and its sweep testbench |
+| rtl/, tb/ | the trim sequencer, its self-checking bench on the model and its reset test |
+| flow/ | the sequencer's OpenROAD flow settings, constraints and slack script |
+| benches/ | ngspice decks of every bench, the production trim, the model bench and the sequencer bench |
+| tools/ | Rm simulation netlist writer, measurement code, model fit, seed summaries, logic and flow figures, layout plot, datasheet curves |
 | signoff/ | sign-off configurations, the locked limits and the list of open items |
-| tests/ | measurement, seed-summary and Rm tests with their cases, and the planted faults |
-| doc/ | design notes, the design review (design_review.rst), recorded long runs, the layout plot |
+| tests/ | unit tests with their cases, and the planted faults |
+| doc/ | the datasheet and its curves, design notes, the design review (design_review.rst), recorded long runs, the layout plot |
+
+The schematics were first typed into xschem's file format by a one-off placement helper, which
+placed each device and wire at coordinates chosen cell by cell and is not kept. They are the
+cells' sources from then on and are edited in xschem; xschem writes the netlists that every bench
+and LVS read.
 
 ## Setting up and running
 
-A fresh machine needs ngspice 45, xschem, Magic, Netgen, KLayout, Python 3, make, the sky130A kit
-under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
-from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the list in
-signoff/pending.
+A fresh machine needs ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator,
+Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with matplotlib (for the
+datasheet's curves and their tests), make, the sky130A kit under `$PDK_ROOT` and `signoff`, the
+project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
+SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
 The whole chain at typical, from power-up, printing VOUT and the supply current:
 
     make chain
 
-The tests: the measurement, seed-summary and Rm tests, then `signoff run` on each configuration
-in signoff/ (about 35 minutes on 8 cores):
+The tests: the unit tests, then `signoff run` on each configuration in signoff/ (about 21 minutes on
+8 cores):
 
     make check
 
 `make layout` draws the core into build/layout/tupref_core.gds, and `make layout-plot` redraws
-doc/tupref_core.png from it. `make trim-seeds`, `make drift-seeds` and `make crossings` are the
-longer runs above.
+doc/tupref_core.png from it. `make seq` runs the sequencer's bench and reset test, and `make flow`
+its OpenROAD flow. `make trim-seeds`, `make drift-seeds` and `make crossings` are the longer runs
+above; `make datasheet-runs` makes the datasheet's runs and `make datasheet` redraws its curves
+into doc/figures.

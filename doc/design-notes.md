@@ -261,3 +261,15 @@ run that made them; a scratch run is one outside the project's benches, on a blo
 - A wrapped neighbour at code 63 leaves the kept code unchanged, because code 0 is never nearer.
   The bench therefore checks that the normal-mode readings are exactly the clamped neighbours, each
   read once, and that check catches the planted fault.
+
+## Drift over mismatch
+
+- Over 30 seeds at the fast corner one seed drifts 75.6 ppm/C after its trim at 27 C (make
+  drift-seeds; tt worst 59.0, slow worst 49.1). VOUT rises monotonically from -8.4 mV at -40 C to
+  +4.5 mV at 100 C. Its amplifier's input offset is 0.42 mV (va - vb in a rerun of that seed's
+  run folder), which the plan's estimate puts at about 9 ppm/C. Rerun with the kit's PNP IS
+  mismatch switched off (a scratch copy of the kit's global parameters) the seed drifts
+  45.3 ppm/C, and with BF mismatch off 64.7 ppm/C, so the PNP array's mismatch dominates. Not yet
+  mended: the candidates are more units in Q1, so that its own mismatch averages as the eight
+  units' does, and a check of how far the low-beta W0p68 device's base current enters the
+  branch currents.

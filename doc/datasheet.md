@@ -1,0 +1,238 @@
+# Tupref datasheet
+
+Tupref is a trimmed, low-noise 1.2 V reference hard macro for the ADC and comparators of a SKY130
+microcontroller. A Kuijk bandgap core on a 1:8 PNP array sets VREF near 1.22 V, and a 6-bit trim
+of its resistor string moves it in steps of about 2.3 mV. A two-stage Miller amplifier closes the
+core's loop, and a divider takes 1.200 V from VREF. The divider feeds a 1 MΩ resistor into a
+resistor-enhanced current-mode capacitor multiplier, which makes 50 pF of MIM act as a capacitor of
+several nF. The filtered node is the output pin VOUT, with no external part and no extra pin. A
+trim-mode pin bypasses the filter so that a tester sees the core directly during the production
+trim, and a power-up hold closes the same bypass for 2 to 4 ms after the supply comes up.
+
+We simulated every figure below in ngspice 45 on the sky130A kit. The core (bandgap, trim string
+and amplifier) is its drawn and extracted layout, capacitance only. The start-up, bias, filter and
+hold are schematics with estimated wire loads. Each figure names the run that made it.
+
+## Block diagram
+
+```
+ TRIM[5:0] ──► core: Q1 │ 8×Q, R1a R1b R2, trim string ◄──────── VREF ─────┐
+                  va, vb ─────────────────────────────────► amplifier ─────┘
+ start-up ──► kicks the amplifier's bias, tilts va until the core conducts
+ bias ◄── reference currents from VREF ──► amplifier, P1, P2, cascodes
+
+ VREF ──[ divider ]── 1.200 V ──[ R 1 MΩ ]──┬── VOUT (≤ 2 pF)
+                      TRIM_MODE ─[TG]───────┤
+                                            └── multiplier: Cs from VOUT to G2, Rm from G2 to G1,
+                                                M1 diode fed by P1, M2 at VOUT fed by P2
+ power-up hold ──► closes the bypass for 2 to 4 ms after power-up
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground and substrate |
+| VOUT | output | filtered 1.200 V, for high-impedance loads of at most 2 pF |
+| TRIM[5:0] | input | trim code, at the logic supply's levels; a higher code gives a higher VOUT |
+| TRIM_MODE | input | high bypasses the filter (resistor, Rm and the bias-line filters) for the production trim |
+
+## Electrical characteristics
+
+Over 1.62 to 1.98 V and −40 to 105 C. The three corners are tt (1.8 V, 27 C, typical passives), slow
+(ss, 1.62 V, −40 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, passives low). "Min" and "max"
+are over the three corners unless the conditions name seeds. The sources are named below the
+table.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Specification | Source |
+|---|---|---|---|---|---|---|
+| VOUT after trim | 27 C, tt, 200 mismatch seeds | −1.13 mV | | +1.11 mV | within ±3 mV of 1.200 V | [T] |
+| VOUT before trim | mid code, 27 C, tt, 200 seeds | −15.7 mV | σ 5.83 mV | +16.8 mV | printed | [T] |
+| VOUT, mid code | after power-up | 1.1962 V | 1.2005 V | 1.2008 V | 1.14 to 1.26 V | [D] chain |
+| Trim step (LSB) | largest step between adjacent codes | 1.76 mV | 2.29 mV | 2.92 mV | at most 4 mV | [C] codes |
+| Trim range | VREF at code 0 to code 63, tt | | 1.1477 to 1.2918 V | | | [C] codes |
+| Drift, box method | trimmed at 27 C, −40 to 105 C | 22.3 ppm/C | 26.6 ppm/C | 30.4 ppm/C | at most 60 ppm/C | [C] drift |
+| Drift over seeds | trimmed at 27 C, 30 seeds at each corner | 19.5 ppm/C | 21.3 to 59.0 ppm/C | 75.6 ppm/C (one seed at fast) | at most 60 ppm/C | [S] |
+| Output noise | 10 Hz to 100 kHz | 23.3 µV rms | 29.4 µV rms | 37.2 µV rms | at most 60 µV rms | [D] noise |
+| Output noise | 0.1 to 10 Hz | 21.9 µV rms | 22.7 µV rms | 23.0 µV rms | | [D] noise |
+| Filter −3 dB frequency | normal mode | 6.0 Hz | 10.5 Hz | 19.6 Hz | at most 25 Hz | [D] filter |
+| Filter offset δ | normal-mode VOUT less the filter input, nominal | 0.12 mV | 0.12 mV | 0.30 mV | | [D] filter |
+| PSRR at VOUT | 1 kHz | 82.8 dB | 89.1 dB | 89.1 dB | at least 60 dB | [D] psrr |
+| Line regulation | 1.62 to 1.98 V, mid code | 231 µV/V | 300 µV/V | 478 µV/V | | [D] line |
+| Supply current | normal mode, after power-up | 8.23 µA | 9.86 µA | 11.72 µA | at most 20 µA at tt | [D] chain |
+| Core settling | VREF within 1 % after VDD crosses 1.62 V, 1 µs ramp | 44.2 µs | 48.3 µs | 48.3 µs | at most 200 µs | [C] settle |
+| VOUT ready | within 1 mV after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 0.37 / 0.15 ms | 0.45 / 0.24 ms | 0.58 / 0.42 ms | | [D] powerup |
+| Power-up overshoot | normal mode, 1 µs / 1 ms ramp | 10.7 / 9.2 mV | 49.4 / 9.5 mV | 49.9 / 10.3 mV | | [D] powerup |
+| Phase margin | normal / trim mode | 81.1° / 77.4° | 83.3° / 80.4° | 84.6° / 82.5° | at least 45° | [D] stability |
+| Gain margin | normal / trim mode | 13.6 / 15.9 dB | 16.1 / 17.9 dB | 18.1 / 19.6 dB | | [D] stability |
+| DC load error | VOUT change per nA drawn | 0.96 mV/nA | 1.04 mV/nA | 1.11 mV/nA | | [D] load |
+| Model against transistors | VOUT in trim mode, 64 codes at −40, 27 and 105 C | 0.081 mV | 0.085 mV | 0.092 mV | at most 1 mV | [M] |
+
+Sources. Every transistor figure simulates the drawn core's extracted layout (capacitance only)
+with the other blocks as schematics.
+
+- [D] The datasheet runs, `make datasheet-runs` on the benches of commit b445cd8 (folders
+  build/datasheet, build/datasheet-stability, build/datasheet-powerup, build/datasheet-load).
+- [C] The CI run of commit d5658bb (`.ci/run` in a fresh clone, signoff/tupref.toml).
+- [T] `make trim-seeds`, 200 seeds at tt (doc/runs/trim-seeds.txt).
+- [S] `make drift-seeds`, 30 seeds at each corner (doc/runs/drift-seeds.txt).
+- [M] The model bench, `signoff sim doc/datasheet.toml model --corner tt,slow,fast`
+  (build/datasheet-model, commit c6b049f); Icarus and Verilator give the same figures. CI's run
+  of commit d5658bb gives the same three.
+
+
+## Curves
+
+The curves are drawn by tools/datasheet_plots.py (`make datasheet`) from the runs named under
+each one; the corner colours are tt blue, slow green and fast red.
+
+![VOUT against temperature](figures/vout_temperature.png)
+
+VOUT against temperature for 30 mismatch seeds at tt, each trimmed at 27 C by the production
+procedure on the transistors ([S]). The spread at 27 C is the trim's residue. Every tt seed holds
+60 ppm/C (worst 59.0); at the fast corner one seed of 30 drifts 75.6 ppm/C, which misses the
+specification. Reruns of that seed with the kit's PNP mismatch switched off show that the PNP
+array's mismatch dominates its drift.
+
+![Trim error histograms](figures/trim_histogram.png)
+
+VOUT − 1.200 V at 27 C over the 200 seeds of [T], at mid code (left) and after the production
+trim (right).
+
+![Line regulation](figures/line.png)
+
+VOUT against a static supply from 1.62 to 1.98 V in normal mode, mid code ([D] line).
+
+![Trim characteristic](figures/trim_codes.png)
+
+VOUT in trim mode against code at −40, 27 and 105 C on the transistors, with the behavioural
+model's values at each code ([M], tt). The step grows with absolute temperature, because the
+trim string carries the core's PTAT current.
+
+![Output noise density](figures/noise.png)
+
+Output noise density in normal mode ([D] noise). Below about 10 Hz the density rises, because
+Rm's thermal noise between the mirror gates reaches VOUT multiplied by R·gm2 (about 10); from 0.1
+to 10 Hz VOUT carries 22 to 23 µV rms. Above the pole the multiplier's floor and the 40 pF of
+gate on VOUT shape the density.
+
+![PSRR](figures/psrr.png)
+
+Supply rejection at VOUT (solid) and at the core's VREF (dotted) from 1 Hz to 1 MHz ([D] psrr).
+From 1 to 100 Hz VOUT rejects 69 to 88 dB over the corners. Above a few kHz the core's own
+rejection falls toward 17 dB, and the filter's floor (the multiplier's series resistance against
+R) limits what reaches VOUT: the least rejection is 56 to 58 dB, near 180 to 200 kHz.
+
+![Filter transfer](figures/filter.png)
+
+VOUT over VREF in normal mode, with an AC current injected into VREF ([D] filter). The floor
+above the multiplier's zero is the ratio of its series resistance to R, rolled off by the gate
+capacitance on VOUT.
+
+![Loop gain](figures/loop_gain.png)
+
+Loop gain of the error amplifier in normal mode (solid) and trim mode (dashed), broken at the
+amplifier's output by double injection ([D] stability).
+
+![Power-up](figures/powerup.png)
+
+Left: VOUT after a supply ramp of 1 µs (solid) or 1 ms (dashed) with TRIM_MODE low throughout
+([D] powerup). The power-up hold bypasses the filter for its first 2 to 4 ms, so VOUT follows
+the core, including its start-up overshoot, and is within 1 mV by 0.6 ms. Right: the whole
+chain from power-up in trim mode, released to normal mode at 0.5 ms ([D] chain).
+
+![Layout](tupref_core.png)
+
+The drawn core, tupref_core (about 220 by 260 µm, 56,689 µm²): the 5×5 PNP block with Q1 in the
+centre, the branch resistors interleaved with end dummies, the trim string in one row with its
+switches, and the amplifier with its common-centroid input quad.
+
+
+## Application notes
+
+### Load
+
+VOUT is the filter's output, so its DC output resistance is the 1 MΩ series resistor. A DC load
+current moves VOUT by about 1 mV per nA (0.96 to 1.11 mV/nA over the corners, [D] load), and the
+trim, which runs with no load, does not take it out. Keep the DC load below 100 pA, which costs
+0.1 mV, and the capacitive load at or below 2 pF, which the stability and settling figures
+include.
+
+A sampling input draws charge at every conversion. The load bench joins a discharged 2 pF
+capacitor to VOUT through a transmission gate for half of every 1 ms period. Once settled, VOUT
+sits 2.7 to 3.4 mV low on average, and the sampled value is 2.2 to 2.9 mV low ([D] load). The
+error is close to R·C·V·f (2.4 mV here) and grows in proportion to the sampling rate and the
+capacitance. An ADC or comparator that samples its reference must therefore take VOUT through a
+buffer unless R·C·V·f stays well below its error budget (for 0.1 mV and 2 pF, below about
+40 samples a second).
+
+### TRIM_MODE and power-up
+
+TRIM_MODE low is normal operation. TRIM_MODE high bypasses the filter: the transmission gate
+shorts the 1 MΩ resistor, an NMOS switch shorts Rm, and the bias-line filters are shorted, so VOUT
+follows the core's 1.200 V tap within tens of µs of a code change. The noise is then that of the
+core, and the filter's rejection is gone.
+
+At power-up the hold cell closes the same bypass for 2 to 4 ms, whatever TRIM_MODE does, so that
+the multiplier's bias lines settle before the filter takes over. VOUT is within 1 mV of its final
+value 0.15 to 0.58 ms after the supply crosses 1.62 V ([D] powerup). With a 1 µs ramp the core's
+start-up overshoots by up to 50 mV at VOUT before it settles; with a 1 ms ramp the overshoot is
+about 10 mV.
+
+### Production trim
+
+The trim runs at 27 C from a tester, with a meter that reads VOUT − 1.200 V. The trim sequencer
+(rtl/tupref_trim.sv) is synthesisable SystemVerilog for the tester or a test controller, never
+inside the macro, because a clock beside the reference would add noise.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | clock and active-low asynchronous reset |
+| start | input | begins a trim |
+| meas_valid, meas_uv[21:0] | input | the meter's reading of VOUT − 1.200 V in µV, signed |
+| step_cycles[15:0] | input | cycles to wait after each code in trim mode |
+| wait_cycles[23:0] | input | cycles to wait after leaving trim mode |
+| trim[5:0], trim_mode | output | drive the macro's pins |
+| meas_req | output | asks the meter for a reading |
+| done, fail | output | end of trim; the kept code's error exceeds 3 mV |
+
+With TRIM_MODE high the sequencer binary-searches the code toward 1.200 V, then measures the
+final code and the one above and keeps the nearer. It then leaves trim mode, waits wait_cycles,
+measures the kept code and its two neighbours (clamped to 0 and 63) and keeps the nearest, which
+takes out the filter's offset δ. A part that cannot reach 1.200 V within 3 mV, or a dead part,
+ends with fail set.
+
+Timing at a 1 MHz tester clock:
+
+- step_cycles: the transistor sweep of the model bench holds each code for 1 ms, because a bit
+  flip kicks VOUT by about 10 mV for tens of µs in trim mode (a 40 µs hold read the LSB 12 % low).
+  Use step_cycles = 1000.
+- wait_cycles: five time constants of the slowest pole, 6.0 Hz at the slow corner
+  (τ = 26.4 ms), so wait_cycles = 133,000.
+
+The sequencer's bench runs the procedure on the behavioural model with step_cycles = 100 (the
+model's trim mode has no settling of its own) and wait_cycles = 133,000. It passes every case:
+a nominal part, readings beyond ±32.8 mV, δ of ±3.5 mV, targets beyond both ends of the range,
+searches that end at codes 0 and 63, a dead part, and a reset during the search. Through the
+kit's stock OpenROAD flow on sky130hd at 10 MHz it closes with positive setup and hold slack at
+the slow and fast corners under a 5 % derate, and routes with no violation.
+
+### Behavioural model
+
+model/tupref_model.sv is a real-number SystemVerilog model of the macro for Icarus Verilog
+(`-g2012`) and Verilator. Its inputs are vdd and temp_c as reals, trim[5:0] and trim_mode; its
+output vout is a real. It holds VOUT in trim mode as an offset with a quadratic in temperature
+and a supply slope, plus six bit weights proportional to absolute temperature with their own
+corrections and a change with supply. In normal mode it adds δ with its temperature and supply
+terms and steps the filter's pole and zero in time (parameter STEP_NS). VOUT is clamped between 0
+and vdd.
+
+Its 31 parameters are read from a file of bare numbers (parameter PARAM_FILE), in the order listed
+in the model's source. The model bench fits them at each corner from transistor runs of codes 0
+and 2^k at −40, 27 and 105 C and two supplies, trim mode on and off, and one AC run of the filter,
+and then compares the model with all 64 codes at the three temperatures: the worst difference is
+0.08 to 0.09 mV ([M]), against a limit of 1 mV. The model's pole lies 4 to 5 % below the
+transistors' −3 dB frequency (10.1 against 10.5 Hz at tt), because the filter's zero lifts the
+−3 dB point.
+
