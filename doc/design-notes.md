@@ -269,7 +269,7 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   +4.5 mV at 100 C. Its amplifier's input offset is 0.42 mV (va - vb in a rerun of that seed's
   run folder), which the plan's estimate puts at about 9 ppm/C. Rerun with the kit's PNP IS
   mismatch switched off (a scratch copy of the kit's global parameters) the seed drifts
-  45.3 ppm/C, and with BF mismatch off 64.7 ppm/C, so the PNP array's mismatch dominates. Not yet
-  mended: the candidates are more units in Q1, so that its own mismatch averages as the eight
+  45.3 ppm/C, and with BF mismatch off 64.7 ppm/C, so the PNP array's mismatch dominates. The start-up is fully released over the whole sweep in
+  that seed (tiltp at vdd, start below 0.2 mV). Not yet mended: the candidates are more units in Q1, so that its own mismatch averages as the eight
   units' does, and a check of how far the low-beta W0p68 device's base current enters the
   branch currents.
