@@ -40,7 +40,8 @@ datasheet, with its curves and application notes, is [doc/datasheet.md](doc/data
 
 The rows below come from the CI run of commit d5658bb (`.ci/run` in a fresh clone with an empty HOME, exit 0 in 1,244 s, about 21 minutes on 8 cores while a 30-seed drift run used five of them). The core is simulated as its extracted layout (capacitance
 only) in every row; the start-up, bias, filter and hold are schematics with estimated wire loads.
-Verdicts: `signoff/tupref.toml`, `signoff/tupref_core.toml` and `signoff/crossings.toml` each SIGNOFF PASS, with all four planted faults caught; 137 unit tests pass.
+A second whole run on commit a134dc5 (after d5658bb only documents, curves and the pending list changed) passed the same
+way in 945 s, about 16 minutes, on an otherwise idle machine. Verdicts: `signoff/tupref.toml`, `signoff/tupref_core.toml` and `signoff/crossings.toml` each SIGNOFF PASS, with all four planted faults caught; 137 unit tests pass.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -135,7 +136,7 @@ The whole chain at typical, from power-up, printing VOUT and the supply current:
 
     make chain
 
-The tests: the unit tests, then `signoff run` on each configuration in signoff/ (about 21 minutes on
+The tests: the unit tests, then `signoff run` on each configuration in signoff/ (about 16 minutes on
 8 cores):
 
     make check
