@@ -44,6 +44,8 @@ module tupref_model #(
     real delta, delta_tc1, delta_tc2, delta_supply;
     real pole_hz, zero_hz;
 
+    real floor_gain, decay;    // filter constants for one step
+
     real values [COUNT];
     int  file, status;
     real extra;
@@ -80,6 +82,8 @@ module tupref_model #(
         zero_hz       = values[30];
         if (pole_hz <= 0.0 || zero_hz <= pole_hz)
             $fatal(1, "tupref_model: %s needs 0 < pole_hz < zero_hz", PARAM_FILE);
+        floor_gain = pole_hz / zero_hz;
+        decay      = $exp(-2.0 * PI * pole_hz * STEP_NS * 1e-9);
     end
 
     // CORE VREF
@@ -117,13 +121,11 @@ module tupref_model #(
     // The lowpass state is stepped exactly for an input held over the step. In trim mode the
     // bypass holds it at VREF, as Cs keeps its equilibrium charge, so leaving trim mode moves
     // VOUT by delta alone.
-    real vref, target, lowpass, floor_gain, decay;
+    real vref, target, lowpass;
 
-    task automatic step_filter(input real elapsed_ns);
-        vref       = within_supply(core_vref(vdd, temp_c, trim), vdd);
-        target     = within_supply(vref + offset(vdd, temp_c), vdd);
-        floor_gain = pole_hz / zero_hz;
-        decay      = $exp(-2.0 * PI * pole_hz * elapsed_ns * 1e-9);
+    task automatic step_filter();
+        vref   = within_supply(core_vref(vdd, temp_c, trim), vdd);
+        target = within_supply(vref + offset(vdd, temp_c), vdd);
         if (trim_mode === 1'b1) begin
             lowpass = vref;
             vout    = vref;
@@ -139,6 +141,6 @@ module tupref_model #(
         vout    = 0.0;
     end
 
-    always #(STEP_NS) step_filter(STEP_NS);
+    always #(STEP_NS) step_filter();
 
 endmodule
