@@ -2,6 +2,7 @@
 # Behavioural model against transistors: fit from codes 0 and 2^k, compare over every code.
 set -eu
 root=$(pwd)
+. "$root/benches/ngspice_run.sh"
 cd "$SIGNOFF_DIR"
 
 # TRANSISTOR RUNS
@@ -15,15 +16,7 @@ deck=model.sp
   python3 "$root/tools/model_fit.py" deck
 } > $deck
 rm -f sweep_*.txt filter.txt
-if ! ngspice -b $deck > model.log 2>&1; then
-  echo "model: ngspice failed, see $SIGNOFF_DIR/model.log" >&2
-  exit 1
-fi
-if grep -qiE "error|no convergence|singular|timestep too small" model.log; then
-  grep -iE "error|no convergence|singular|timestep too small" model.log | head -5 >&2
-  echo "model: a transistor run failed, see $SIGNOFF_DIR/model.log" >&2
-  exit 1
-fi
+run_deck model $deck model.log "a transistor run"
 
 # FIT
 python3 "$root/tools/model_fit.py" fit . model.log tupref_model.par

@@ -2,6 +2,7 @@
 # Production trim of one mismatch sample on the transistors.
 set -eu
 root=$(pwd)
+. "$root/benches/ngspice_run.sh"
 cd "$SIGNOFF_DIR"
 deck=trim.sp
 {
@@ -22,13 +23,5 @@ echo "result delta_mv $delta_mv"
 .end
 CONTROL
 } > $deck
-if ! ngspice -b $deck > trim.log 2>&1; then
-  echo "trim: ngspice failed, see $SIGNOFF_DIR/trim.log" >&2
-  exit 1
-fi
-if grep -qiE "error|no convergence|singular|timestep too small" trim.log; then
-  grep -iE "error|no convergence|singular|timestep too small" trim.log | head -5 >&2
-  echo "trim: a simulation in the search failed, see $SIGNOFF_DIR/trim.log" >&2
-  exit 1
-fi
+run_deck trim $deck trim.log "a simulation in the search"
 python3 "$root/benches/figures.py" trim trim.log
