@@ -213,6 +213,10 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   configurations now use ngspice's limits, and the codes deck sweeps the code in one `dc` of a
   code source instead of an operating point from reset at each code.
 
+- The first load bench read VOUT at a 1 nA load with `meas ... at=1n` on a sweep stepped by
+  0.1 nA, whose last point falls a rounding error short of 1 nA, so the measure failed and voided
+  the run (load bench, tt). The sweep now has the two points 0 and 1 nA, read by index.
+
 ## Schematics
 
 - The leaf cells were first typed out from device lists in a six-column grid, with a label on
