@@ -133,7 +133,7 @@ set pitch_narrow 0.83
 set y_strips 40.0
 set x_trim 10.0
 set x_branch [expr {$x_trim + 27 * $pitch_wide}]
-set x_divider [expr {$x_branch + 30 * $pitch_wide}]
+set x_divider [expr {$x_branch + 34 * $pitch_wide}]
 
 # TRIM STRING
 # The 21 units of 3.07k lie in one row in string order between two dummies; R0 ends the row.
@@ -202,16 +202,17 @@ foreach {net x y x_riser} [list vref [trim_x 2.5] [expr {$trim_top + 3.0}] $x_vr
 }
 
 # BRANCH RESISTORS
-# R1a and R1b in twelve strips each, interleaved, with R2's two strips in the middle and a dummy
-# at each end: the three share one centroid and one gradient.
+# R1a and R1b in twelve strips each, interleaved, with R2's four strips in the middle, the two
+# base resistors next to the end dummies: R1a, R1b and R2 share one centroid and one gradient.
 set branch_length 81.95
-set r2_length 81.45
+set r2_length 61.09
+set base_length 81.45
 proc branch_x {index} {
     global x_branch pitch_wide
     return [expr {$x_branch + $index * $pitch_wide}]
 }
-set r1a_strips {1 3 5 7 9 11 16 18 20 22 24 26}
-set r1b_strips {2 4 6 8 10 12 15 17 19 21 23 25}
+set r1a_strips {2 4 6 8 10 12 19 21 23 25 27 29}
+set r1b_strips {3 5 7 9 11 13 18 20 22 24 26 28}
 set count 1
 foreach index $r1a_strips {
     resistor XR1a_$count 1.41 $branch_length [branch_x $index] $y_strips
@@ -222,24 +223,30 @@ foreach index $r1b_strips {
     resistor XR1b_$count 1.41 $branch_length [branch_x $index] $y_strips
     incr count
 }
-resistor XR2_1 1.41 $r2_length [branch_x 13] $y_strips
-resistor XR2_2 1.41 $r2_length [branch_x 14] $y_strips
+foreach count {1 2 3 4} index {14 15 16 17} {
+    resistor XR2_$count 1.41 $r2_length [branch_x $index] $y_strips
+}
+# the base resistors are R2's unit length, so they track R2 over temperature
+resistor XRbase1 1.41 $base_length [branch_x 1] $y_strips
+resistor XRbase24 1.41 $base_length [branch_x 30] $y_strips
 resistor dummy_branch_0 1.41 $branch_length [branch_x 0] $y_strips
-resistor dummy_branch_1 1.41 $branch_length [branch_x 27] $y_strips
+resistor dummy_branch_1 1.41 $branch_length [branch_x 31] $y_strips
 set branch_bottom [expr {$y_strips + 1.0825}]
 set branch_top [expr {$y_strips + $branch_length + 3.0775}]
 set r2_top [expr {$y_strips + $r2_length + 3.0775}]
+set base_top [expr {$y_strips + $base_length + 3.0775}]
 
 set branch_ring [list [expr {[branch_x 0] - 1.79}] [expr {$y_strips - 1.085}] \
-    [expr {[branch_x 27] + 1.79}] [expr {$y_strips + $branch_length + 4.16 + 1.085}]]
+    [expr {[branch_x 31] + 1.79}] [expr {$y_strips + $branch_length + 4.16 + 1.085}]]
 substrate_ring {*}$branch_ring
 lassign $branch_ring ring_left ring_bottom ring_right ring_top
-foreach {x_ring x_pad} [list $ring_left [branch_x 0] $ring_right [branch_x 27]] {
+foreach {x_ring x_pad} [list $ring_left [branch_x 0] $ring_right [branch_x 31]] {
     ring_tap $x_ring [expr {$ring_bottom + 1}] $x_ring [expr {$ring_top - 1}]
-    foreach y [list $branch_bottom $branch_top] {
-        rect metal1 $x_ring [expr {$y - 0.95}] $x_pad [expr {$y + 0.95}]
-    }
+    rect metal1 $x_ring [expr {$branch_top - 0.95}] $x_pad [expr {$branch_top + 0.95}]
 }
+# the dummies' feet and the base resistors' feet to the ring: vss
+rect metal1 $ring_left [expr {$branch_bottom - 0.95}] [branch_x 1] [expr {$branch_bottom + 0.95}]
+rect metal1 [branch_x 30] [expr {$branch_bottom - 0.95}] $ring_right [expr {$branch_bottom + 0.95}]
 
 # hop tracks: each chain turns at alternate ends, R1a on the inner track, R1b on the outer
 set hop_a_bottom [expr {$y_strips - 2.0}]
@@ -248,6 +255,8 @@ set hop_a_top [expr {$y_strips + $branch_length + 6.2}]
 set hop_b_top [expr {$hop_a_top + 0.8}]
 set vb_track [expr {$hop_a_top + 1.6}]
 set vtop_track [expr {$hop_a_top + 2.4}]
+set base1_track [expr {$vtop_track + 0.8}]
+set base24_track [expr {$vtop_track + 1.6}]
 proc hop {from to y_pad y_track} {
     foreach x [list [branch_x $from] [branch_x $to]] {
         vwire metal1 $x $y_pad $y_track 0.4
@@ -267,12 +276,19 @@ foreach strips [list $r1a_strips $r1b_strips] y_bottom [list $hop_a_bottom $hop_
         }
     }
 }
-pad_bar [branch_x 13] [branch_x 14] $branch_bottom 1.41
-pad_bar [branch_x 1] [branch_x 2] $branch_top 1.41
-hop 13 25 $r2_top $vb_track
+pad_bar [branch_x 2] [branch_x 3] $branch_top 1.41
+# R2 from vb at the top of its first strip, turning at alternate ends, to emitter24 at the top
+pad_bar [branch_x 14] [branch_x 15] $branch_bottom 1.41
+pad_bar [branch_x 15] [branch_x 16] $r2_top 1.41
+pad_bar [branch_x 16] [branch_x 17] $branch_bottom 1.41
+foreach index {14 28} y_pad [list $r2_top $branch_top] {
+    vwire metal1 [branch_x $index] $y_pad $vb_track 0.4
+    via1 [branch_x $index] $vb_track
+}
+hwire metal2 [branch_x 14] [branch_x 28] $vb_track 0.4
 
 # R0 reaches vtop over its own track
-set x [expr {[branch_x 1.5]}]
+set x [expr {[branch_x 2.5]}]
 vwire metal1 $x $branch_top $vtop_track 0.4
 via1 $x $vtop_track
 vwire metal1 [trim_x 23] $r0_top $vtop_track 0.4
@@ -287,7 +303,7 @@ proc divider_x {index} {
     return [expr {$x_divider + $index * $pitch_narrow}]
 }
 resistor dummy_divider_0 0.35 $divider_length [divider_x 0] $y_strips
-resistor XRt 0.35 40 [divider_x 1] $y_strips
+resistor XRt 0.35 44 [divider_x 1] $y_strips
 set index 2
 for {set leg 1} {$leg <= 6} {incr leg} {
     for {set strip 1} {$strip <= 5} {incr strip} {
@@ -298,7 +314,7 @@ for {set leg 1} {$leg <= 6} {incr leg} {
 resistor dummy_divider_1 0.35 $divider_length [divider_x 32] $y_strips
 set divider_bottom [expr {$y_strips + 1.0825}]
 set divider_top [expr {$y_strips + $divider_length + 3.0775}]
-set rt_top [expr {$y_strips + 40 + 3.0775}]
+set rt_top [expr {$y_strips + 44 + 3.0775}]
 for {set index 1} {$index <= 31} {incr index 2} {
     pad_bar [divider_x $index] [divider_x [expr {$index + 1}]] $divider_bottom 0.35
 }
@@ -330,11 +346,11 @@ set vtap_y [expr {$y_strips - 3.0}]
 vwire metal1 $vtap_x $vtap_y $divider_bottom 0.4
 
 # PNP ARRAY
-# Q1 in the centre of a 3x3 common-centroid block with the eight units of Q8 round it, and a ring
-# of dummies round the block so every active unit sees the same neighbours.
+# Q1 in the centre of a 5x5 common-centroid block with the twenty-four units of Q2 round it, and
+# a ring of dummies round the block so every active unit sees the same neighbours.
 set pnp sky130_fd_pr__rf_pnp_05v5_W0p68L0p68
 set pnp_pitch 3.72
-set x_pnp [expr {[branch_x 13.5] - 2.5 * $pnp_pitch - 0.13}]
+set x_pnp [expr {[branch_x 15.5] - 3.5 * $pnp_pitch - 0.13}]
 set y_pnp [expr {$vtop_track + 6.0}]
 proc pnp_origin {column row} {
     global x_pnp y_pnp pnp_pitch
@@ -344,31 +360,38 @@ proc emitter {column row} {
     lassign [pnp_origin $column $row] x y
     return [list [expr {$x + 1.99}] [expr {$y + 1.99}]]
 }
-set q8_count 0
+# contact on the lower side of a unit's base ring
+proc base {column row} {
+    lassign [pnp_origin $column $row] x y
+    return [list [expr {$x + 1.99}] [expr {$y + 1.125}]]
+}
+set q2_count 0
 set dummy_count 0
-foreach row {0 1 2 3 4} {
-    foreach column {0 1 2 3 4} {
+foreach row {0 1 2 3 4 5 6} {
+    foreach column {0 1 2 3 4 5 6} {
         lassign [pnp_origin $column $row] x y
-        set active [expr {$row >= 1 && $row <= 3 && $column >= 1 && $column <= 3}]
-        if {$row == 2 && $column == 2} {
+        set active [expr {$row >= 1 && $row <= 5 && $column >= 1 && $column <= 5}]
+        if {$row == 3 && $column == 3} {
             set name XQ1
         } elseif {$active} {
-            set name XQ8[string index abcdefgh $q8_count]
-            incr q8_count
+            set name XQ2_$q2_count
+            incr q2_count
         } else {
             set name dummy_pnp_$dummy_count
             incr dummy_count
         }
         place $pnp $name $x $y
-        # base to collector: every base is vss
-        rect locali [expr {$x + 0.5}] [expr {$y + 1.8}] [expr {$x + 1.1}] [expr {$y + 2.2}]
-        if {!$active} {
-            # dummy emitter to base
+        if {$active} {
+            lassign [base $column $row] xb yb
+            mcon $xb $yb
+        } else {
+            # dummy base to collector and emitter to base: every terminal is vss
+            rect locali [expr {$x + 0.5}] [expr {$y + 1.8}] [expr {$x + 1.1}] [expr {$y + 2.2}]
             rect locali [expr {$x + 1.2}] [expr {$y + 1.8}] [expr {$x + 1.7}] [expr {$y + 2.2}]
         }
     }
 }
-set pnp_size [expr {4 * $pnp_pitch + 3.98}]
+set pnp_size [expr {6 * $pnp_pitch + 3.98}]
 # substrate guard ring round the whole array
 set pnp_ring [list [expr {$x_pnp - 1.0}] [expr {$y_pnp - 1.0}] \
     [expr {$x_pnp + $pnp_size + 1.0}] [expr {$y_pnp + $pnp_size + 1.0}]]
@@ -388,43 +411,82 @@ foreach side {0 1 2 3} {
 ring_tap $ring_left [expr {$ring_bottom + 1}] $ring_left [expr {$ring_top - 1}]
 ring_tap $ring_right [expr {$ring_bottom + 1}] $ring_right [expr {$ring_top - 1}]
 
-# emitters: rows 1 and 3 and the side units of row 2 on metal2, joined by metal3 columns
-foreach row {1 2 3} {
-    foreach column {1 2 3} {
+# emitters: each row of Q2 on metal2, the middle row in two halves round Q1, joined by metal3
+# columns on the four outer columns; Q1 leaves on its own metal3 column
+foreach row {1 2 3 4 5} {
+    foreach column {1 2 3 4 5} {
         lassign [emitter $column $row] x y
         via1 $x $y
     }
 }
-foreach row {1 3} {
+foreach row {1 2 4 5} {
     lassign [emitter 1 $row] x1 y
-    lassign [emitter 3 $row] x3 y
-    hwire metal2 $x1 $x3 $y 0.4
+    lassign [emitter 5 $row] x5 y
+    hwire metal2 $x1 $x5 $y 0.4
 }
-set emitter8_y [expr {$y_pnp - 2.5}]
+foreach {left right} {1 2 4 5} {
+    lassign [emitter $left 3] x1 y
+    lassign [emitter $right 3] x2 y
+    hwire metal2 $x1 $x2 $y 0.4
+}
+set emitter24_y [expr {$y_pnp - 2.5}]
 set va_y [expr {$y_pnp - 3.3}]
-foreach column {1 3} {
-    lassign [emitter $column 3] x y3
-    foreach row {1 2 3} {
+foreach column {1 2 4 5} {
+    lassign [emitter $column 5] x y5
+    foreach row {1 2 3 4 5} {
         lassign [emitter $column $row] x y
         via2 $x $y
     }
-    vwire metal3 $x $emitter8_y $y3 0.4
-    via2 $x $emitter8_y
+    vwire metal3 $x $emitter24_y $y5 0.4
+    via2 $x $emitter24_y
 }
 lassign [emitter 1 1] x1
-lassign [emitter 3 1] x3
-vwire metal1 [branch_x 14] $r2_top $emitter8_y 0.4
-via1 [branch_x 14] $emitter8_y
-hwire metal2 $x1 $x3 $emitter8_y 0.4
+lassign [emitter 5 1] x5
+vwire metal1 [branch_x 17] $r2_top $emitter24_y 0.4
+via1 [branch_x 17] $emitter24_y
+hwire metal2 $x1 $x5 $emitter24_y 0.4
 # Q1 to va, down to the end of R1a and up to the amplifier
-lassign [emitter 2 2] x_va y
+lassign [emitter 3 3] x_va y
 via2 $x_va $y
 set va_top [expr {$y_pnp + $pnp_size + 3.0}]
 vwire metal3 $x_va $va_y $va_top 0.4
 via2 $x_va $va_y
-hwire metal2 $x_va [branch_x 26] $va_y 0.4
-vwire metal1 [branch_x 26] $branch_top $va_y 0.4
-via1 [branch_x 26] $va_y
+hwire metal2 $x_va [branch_x 29] $va_y 0.4
+vwire metal1 [branch_x 29] $branch_top $va_y 0.4
+via1 [branch_x 29] $va_y
+
+# bases: Q2's on a metal1 line along each row, the middle row in two halves, joined by metal1
+# columns in the collector gaps at both sides of the block and led from the right one down to
+# Rbase24; Q1's on a stub of its own, down on metal3 beside its emitter column to Rbase1
+lassign [pnp_origin 1 0] x_base_left
+lassign [pnp_origin 6 0] x_base_right
+set x_base_left [expr {$x_base_left + 0.1}]
+set x_base_right [expr {$x_base_right + 0.1}]
+foreach row {1 2 4 5} {
+    lassign [base 1 $row] - y
+    hwire metal1 $x_base_left $x_base_right $y 0.26
+}
+lassign [base 2 3] x2 y_base_mid
+lassign [base 4 3] x4
+hwire metal1 $x_base_left [expr {$x2 + 0.3}] $y_base_mid 0.26
+hwire metal1 [expr {$x4 - 0.3}] $x_base_right $y_base_mid 0.26
+lassign [base 1 1] - y_base_low
+lassign [base 1 5] - y_base_high
+vwire metal1 $x_base_left $y_base_low $y_base_high 0.26
+vwire metal1 $x_base_right $base24_track $y_base_high 0.26
+via1 $x_base_right $base24_track
+hwire metal2 $x_base_right [branch_x 30] $base24_track 0.4
+vwire metal1 [branch_x 30] $base_top $base24_track 0.4
+via1 [branch_x 30] $base24_track
+lassign [base 3 3] x_q1_base y_q1_base
+set x_base1 [expr {$x_q1_base - 0.865}]
+hwire metal1 $x_base1 [expr {$x_q1_base + 0.3}] $y_q1_base 0.26
+stack13 $x_base1 $y_q1_base
+vwire metal3 $x_base1 $base1_track $y_q1_base 0.4
+via2 $x_base1 $base1_track
+hwire metal2 [branch_x 1] $x_base1 $base1_track 0.4
+vwire metal1 [branch_x 1] $base_top $base1_track 0.4
+via1 [branch_x 1] $base1_track
 
 # MOS HELPERS
 # Centre lines of a generated device's guard ring, in um about its origin (none without a ring)
@@ -891,7 +953,7 @@ set y [expr {$va_top - 0.2}]
 via2 $x_va $y
 hwire metal2 $x_va $bus_inp $y 0.4
 via2 $bus_inp $y
-hwire metal2 [branch_x 25] $bus_inn $vb_track 0.4
+hwire metal2 [branch_x 28] $bus_inn $vb_track 0.4
 via2 $bus_inn $vb_track
 
 # BIAS UNITS

@@ -6,14 +6,7 @@ S {}
 E {}
 C {tupref_amp.sym} 6900 700 0 0 {name=Xamp}
 C {sky130_fd_pr/pnp_05v5.sym} 4680 1500 0 1 {name=Q1 model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
-C {sky130_fd_pr/pnp_05v5.sym} 4840 1500 0 0 {name=Q8a model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
-C {sky130_fd_pr/pnp_05v5.sym} 5060 1500 0 0 {name=Q8b model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
-C {sky130_fd_pr/pnp_05v5.sym} 5280 1500 0 0 {name=Q8c model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
-C {sky130_fd_pr/pnp_05v5.sym} 5500 1500 0 0 {name=Q8d model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
-C {sky130_fd_pr/pnp_05v5.sym} 5720 1500 0 0 {name=Q8e model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
-C {sky130_fd_pr/pnp_05v5.sym} 5940 1500 0 0 {name=Q8f model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
-C {sky130_fd_pr/pnp_05v5.sym} 6160 1500 0 0 {name=Q8g model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
-C {sky130_fd_pr/pnp_05v5.sym} 6380 1500 0 0 {name=Q8h model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
+C {sky130_fd_pr/pnp_05v5.sym} 4940 1500 0 0 {name=Q2[23:0] model=pnp_05v5_W0p68L0p68 spiceprefix=X m=1}
 C {sky130_fd_pr/res_high_po.sym} 4660 100 2 0 {name=R1a_1 model=res_high_po spiceprefix=X W=1.41 L=81.95 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 4660 180 2 0 {name=R1a_2 model=res_high_po spiceprefix=X W=1.41 L=81.95 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 4660 260 2 0 {name=R1a_3 model=res_high_po spiceprefix=X W=1.41 L=81.95 mult=1 m=1}
@@ -38,8 +31,8 @@ C {sky130_fd_pr/res_high_po.sym} 4860 740 2 1 {name=R1b_9 model=res_high_po spic
 C {sky130_fd_pr/res_high_po.sym} 4860 820 2 1 {name=R1b_10 model=res_high_po spiceprefix=X W=1.41 L=81.95 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 4860 900 2 1 {name=R1b_11 model=res_high_po spiceprefix=X W=1.41 L=81.95 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 4860 980 2 1 {name=R1b_12 model=res_high_po spiceprefix=X W=1.41 L=81.95 mult=1 m=1}
-C {sky130_fd_pr/res_high_po.sym} 4860 1060 2 1 {name=R2_1 model=res_high_po spiceprefix=X W=1.41 L=81.45 mult=1 m=1}
-C {sky130_fd_pr/res_high_po.sym} 4860 1140 2 1 {name=R2_2 model=res_high_po spiceprefix=X W=1.41 L=81.45 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 4860 1060 2 1 {name=R2_1 model=res_high_po spiceprefix=X W=1.41 L=61.09 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 4860 1140 2 1 {name=R2_2 model=res_high_po spiceprefix=X W=1.41 L=61.09 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 4300 140 2 0 {name=Rb0a model=res_high_po spiceprefix=X W=1.41 L=12.10 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 4130 140 2 0 {name=Rb0b model=res_high_po spiceprefix=X W=1.41 L=12.10 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 3960 140 2 0 {name=Rb0c model=res_high_po spiceprefix=X W=1.41 L=12.10 mult=1 m=1}
@@ -62,7 +55,7 @@ C {sky130_fd_pr/res_high_po.sym} 4300 1260 2 0 {name=Rb5f model=res_high_po spic
 C {sky130_fd_pr/res_high_po.sym} 4300 1340 2 0 {name=Rb5g model=res_high_po spiceprefix=X W=1.41 L=12.10 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 4300 1420 2 0 {name=Rb5h model=res_high_po spiceprefix=X W=1.41 L=12.10 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 4300 1500 2 0 {name=R0 model=res_high_po spiceprefix=X W=1.41 L=67.7 mult=1 m=1}
-C {sky130_fd_pr/res_high_po.sym} 7500 100 2 1 {name=Rt model=res_high_po spiceprefix=X W=0.35 L=40 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 7500 100 2 1 {name=Rt model=res_high_po spiceprefix=X W=0.35 L=44 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 7500 220 2 1 {name=Rd1_1 model=res_high_po spiceprefix=X W=0.35 L=79.23 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 7500 300 2 1 {name=Rd1_2 model=res_high_po spiceprefix=X W=0.35 L=79.23 mult=1 m=1}
 C {sky130_fd_pr/res_high_po.sym} 7500 380 2 1 {name=Rd1_3 model=res_high_po spiceprefix=X W=0.35 L=79.23 mult=1 m=1}
@@ -533,49 +526,21 @@ N 4860 1090 4860 1110 {}
 C {lab_pin.sym} 4860 1100 0 0 {name=l81 lab=r2_1}
 N 4840 1140 4760 1140 {}
 N 4760 100 4760 1720 {}
-N 4860 1170 4860 1420 {}
-C {lab_wire.sym} 4950 1420 0 0 {name=l82 lab=emitter8}
+C {lab_wire.sym} 4900 1420 0 0 {name=l82 lab=emitter24}
 T {R1a_1: R1 230k, first of
 twelve strips; R1a_2 to
 R1a_12: strips of R1a} 4470 -140 0 0 0.18 0.18 {layer=4}
 T {R1b_1: R1 230k, matched to R1a and
 interleaved with it in the layout;
 R1b_2 to R1b_12: strips of R1b} 4970 -140 0 0 0.18 0.18 {layer=4}
-T {R2_1: R2 38.1k, 1.5 uA from
-57.2 mV of delta VEB, first of
-two strips; R2_2: strip of R2} 4970 1050 0 0 0.18 0.18 {layer=4}
+T {R2_1: R2 57.1k, 1.52 uA from
+86.8 mV of delta VEB at 27 C, first
+of four strips; R2_2 to R2_4:
+strips of R2} 4970 1050 0 0 0.18 0.18 {layer=4}
 N 4660 1530 4660 1720 {}
-N 4700 1500 4700 1720 {}
 T {unit, centre
-of the 3x3
+of the 5x5
 block} 4670 1310 0 0 0.18 0.18 {layer=4}
-N 4860 1420 4860 1470 {}
-N 4860 1530 4860 1720 {}
-N 4820 1500 4820 1720 {}
-N 5080 1420 5080 1470 {}
-N 5080 1530 5080 1720 {}
-N 5040 1500 5040 1720 {}
-N 5300 1420 5300 1470 {}
-N 5300 1530 5300 1720 {}
-N 5260 1500 5260 1720 {}
-N 5520 1420 5520 1470 {}
-N 5520 1530 5520 1720 {}
-N 5480 1500 5480 1720 {}
-N 5740 1420 5740 1470 {}
-N 5740 1530 5740 1720 {}
-N 5700 1500 5700 1720 {}
-N 5960 1420 5960 1470 {}
-N 5960 1530 5960 1720 {}
-N 5920 1500 5920 1720 {}
-N 6180 1420 6180 1470 {}
-N 6180 1530 6180 1720 {}
-N 6140 1500 6140 1720 {}
-N 6400 1420 6400 1470 {}
-N 6400 1530 6400 1720 {}
-N 6360 1500 6360 1720 {}
-N 4860 1420 6400 1420 {}
-T {eight units, one
-instance each} 6530 1450 0 0 0.18 0.18 {layer=4}
 N 6880 620 6880 -200 {}
 N 6880 780 6880 1720 {}
 N 6820 680 6760 680 {}
@@ -717,6 +682,39 @@ T {Rd1_1: bottom, about 2.2 MOhm and 0.5 uA
 in thirty strips; Rd2_1 to Rd6_5:
 strips, five to a leg} 7530 700 0 0 0.18 0.18 {layer=4}
 N 40 -200 9050 -200 {}
+C {sky130_fd_pr/res_high_po.sym} 4860 1220 2 1 {name=R2_3 model=res_high_po spiceprefix=X W=1.41 L=61.09 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 4860 1300 2 1 {name=R2_4 model=res_high_po spiceprefix=X W=1.41 L=61.09 mult=1 m=1}
+N 4860 1170 4860 1190 {}
+C {lab_pin.sym} 4860 1180 0 0 {name=l200 lab=r2_2}
+N 4840 1220 4760 1220 {}
+N 4860 1250 4860 1270 {}
+C {lab_pin.sym} 4860 1260 0 0 {name=l201 lab=r2_3}
+N 4840 1300 4760 1300 {}
+N 4860 1330 4860 1420 {}
+N 4860 1420 4960 1420 {}
+N 4960 1420 4960 1470 {}
+N 4960 1530 4960 1720 {}
+N 4920 1500 4920 1590 {}
+C {lab_pin.sym} 4920 1550 0 1 {name=l202 lab=base24}
+C {sky130_fd_pr/res_high_po.sym} 4920 1620 2 0 {name=Rbase24 model=res_high_po spiceprefix=X W=1.41 L=81.45 mult=1 m=1}
+N 4920 1650 4920 1720 {}
+N 4940 1620 4940 1720 {}
+N 4700 1500 4700 1590 {}
+C {lab_pin.sym} 4700 1550 0 1 {name=l203 lab=base1}
+C {sky130_fd_pr/res_high_po.sym} 4700 1620 2 1 {name=Rbase1 model=res_high_po spiceprefix=X W=1.41 L=81.45 mult=1 m=1}
+N 4700 1650 4700 1720 {}
+N 4680 1620 4680 1720 {}
+T {Q2: twenty-four units round Q1,
+one vector instance; 1:24 puts the
+core's gain near 5.4 (8.2 at 1:8), so
+the amplifier's offset and the PNP
+mismatch count less} 5000 1440 0 0 0.18 0.18 {layer=4}
+T {Rbase1, Rbase24: one 81.45 um strip
+(19.0k) in each base. IB*Rbase cancels
+the VT*ln(1+1/beta) term of VEB when
+Rbase is near NF*VT/IE*(beta+1)/beta,
+about 19k at 27 C, so beta and its
+mismatch drop out of delta VEB} 5000 1580 0 0 0.18 0.18 {layer=4}
 N 40 1720 9050 1720 {}
 T {TUPREF BANDGAP CORE} 40 -420 0 0 0.4 0.4 {layer=8}
 T {TRIM INPUT BUFFERS} 200 -250 0 0 0.3 0.3 {layer=8}
@@ -754,4 +752,12 @@ T {The W0p68 PNP's zero-TC output sits near 1.22 V, so the core
 runs there and a divider takes 1.200 V for the filter.
 Trimmed straight to 1.200 V, the core drifted 58 to 71
 ppm/C. The bottom leg is drawn as six legs of five strips,
-shortened for their contact heads as above.} 7400 1760 0 0 0.2 0.2 {}
+shortened for their contact heads as above. Rt is 44 um,
+which puts the trimmed core at 1.222 V with the 1:24 array,
+between 40 um (best at fast) and 55.5 um (best at slow).} 7400 1760 0 0 0.2 0.2 {}
+T {The kit's W0p68 PNP has a beta of 6 to 20 over
+temperature, and its mismatch scales IS together with
+XTI. At 1:8 without base resistors both moved delta VEB
+with a temperature shape that a trim at 27 C cannot
+follow. 1:24 lowers the core's gain, and Rbase takes
+beta out of delta VEB.} 5060 1760 0 0 0.2 0.2 {}
