@@ -268,12 +268,36 @@ run that made them; a scratch run is one outside the project's benches, on a blo
 
 ## Drift over mismatch
 
-- Over 30 seeds at the fast corner one seed drifts 75.6 ppm/C after its trim at 27 C (make
-  drift-seeds; tt worst 59.0, slow worst 49.1). VOUT rises monotonically from -8.4 mV at -40 C to
-  +4.5 mV at 100 C. Its amplifier's input offset is 0.42 mV (va - vb in a rerun of that seed's
-  run folder), which the plan's estimate puts at about 9 ppm/C. Rerun with the kit's PNP IS
-  mismatch switched off (a scratch copy of the kit's global parameters) the seed drifts
-  45.3 ppm/C, and with BF mismatch off 64.7 ppm/C, so the PNP array's mismatch dominates. The start-up is fully released over the whole sweep in
-  that seed (tiltp at vdd, start below 0.2 mV). Not yet mended: the candidates are more units in Q1, so that its own mismatch averages as the eight
-  units' does, and a check of how far the low-beta W0p68 device's base current enters the
-  branch currents.
+- Over 30 seeds at the fast corner one seed drifted 75.6 ppm/C after its trim at 27 C (make drift-
+  seeds on the 1:8 core; tt worst 59.0, slow worst 49.1). VOUT rose monotonically from -8.4 mV at
+  -40 C to +4.5 mV at 100 C. Its amplifier's input offset was 0.42 mV (va - vb in a rerun of that
+  seed's run folder), which the plan's estimate puts at about 9 ppm/C. Rerun with the kit's PNP IS
+  mismatch switched off (a scratch copy of the kit's global parameters) the seed drifted 45.3
+  ppm/C, and with BF mismatch off 64.7 ppm/C, so the PNP array's mismatch dominated. The start-up
+  was fully released over the whole sweep in that seed (tiltp at vdd, start below 0.2 mV).
+- Cause, read from the kit's model and from that seed's run folder rerun by hand with each device's
+  currents printed (a seed keeps its draw when devices keep their order): the W0p68 PNP's beta in
+  that seed at the fast corner is 6.1 to 7.1 at -40 C, 10.8 to 12.9 at 27 C and 18.1 to 22.6 at 105
+  C, and the kit's IS mismatch scales XTI with IS (xti = 1.1 (1 + mm_is)). The Kuijk core forces
+  the emitter currents, so a beta mismatch moves delta VEB by about VT dbeta/(beta (beta + 1)),
+  which shrinks as beta grows with temperature, and an XTI mismatch adds VT dXTI ln(T/T0). Neither
+  is proportional to absolute temperature, so the PTAT trim at 27 C leaves them as drift, and the
+  core's gain of 8.2 multiplied them. In that seed Q1's beta was 6.7 % below nominal.
+- Attempt 1, the design now: Q2 is twenty-four units round Q1 in a 5x5 block inside the ring of
+  dummies, which lowers the core's gain to 5.4 (R2 as four strips of 61.09 um, 57.1 kOhm, 1.52 uA
+  from 86.8 mV at 27 C, tt), and each group has a resistor of R2's 81.45 um unit (19.0 kOhm) in its
+  base. Near NF VT/IE (beta + 1)/beta, about 19 kOhm at 27 C, IB Rbase cancels the -VT ln(1 +
+  1/beta) term of VEB and takes beta and its mismatch out of delta VEB; the resistors are R2's kind
+  and width, so the ratio holds over temperature and corners. Scratch runs of the old extracted
+  core with the change made in its netlist, fast seed 5: base resistors alone 57.4 (ideal 16 kOhm)
+  and 59.9 ppm/C (the kit's resistor); 1:24 without them 46.1; 1:24 with them 35.3. The output
+  divider's Rt moved the ten-seed worst between corners (Rt 40 um: fast 36.0, slow 43.9; 48 um:
+  fast 43.7 over eight seeds; 55.5 um: fast 47.8, slow 40.9, tt 45.1), and 44 um sits between. The
+  drawn core passed DRC, LVS and extraction at the first build.
+- Result on the drawn design, make drift-seeds (doc/runs/drift-seeds.txt): no seed of 90 misses; tt
+  23.1 to 39.6 ppm/C (sigma 4.2, was 8.8), slow 24.3 to 45.2 (sigma 5.5, was 6.6), fast 22.4 to
+  36.9 (sigma 3.9, was 13.9). Nominal drift 27.4 (tt), 32.6 (slow) and 24.8 ppm/C (fast): the
+  stretch goal of 30 ppm/C, which gates nothing, now misses at slow instead of fast. The
+  nominal curves bow more than at 1:8; which part of the change adds the curvature was not
+  separated.
+  make crossings on the same design: drift 27.6 (sf) and 28.4 ppm/C (fs), every figure within its limit.
