@@ -24,7 +24,7 @@ layout and the other blocks are schematics.
      - serious
      - Matched NMOS cascodes on one bias for M1 and M2, and P1 cascoded like P2.
      - filter bench (``delta_mv``) at each corner; trimmed row
-     - Fixed. δ = +0.12 mV (tt), +0.22 (slow), +0.30 (fast), within the 0.5 mV budget (filter bench, CI run of commit bcddf72).
+     - Fixed. δ = +0.12 mV (tt), +0.22 (slow), +0.30 (fast), within the 0.5 mV budget (filter bench, CI run of commit fae67f1).
    * - R2
      - Random δ from the mirrors' mismatch exceeds the reach of the normal-mode neighbours.
      - serious
@@ -37,33 +37,33 @@ layout and the other blocks are schematics.
      - serious
      - An NMOS switch shorts Rm in trim mode.
      - chain bench from power-up in trim mode at every corner; pm row in trim mode
-     - Fixed. The chain bench powers up in trim mode and VOUT ends at 1.2005 V (tt), 1.1962 (slow), 1.2008 (fast); trim-mode margin 80.4°, 82.5°, 77.4° (CI run of commit bcddf72).
+     - Fixed. The chain bench powers up in trim mode and VOUT ends at 1.2039 V (tt), 1.1991 (slow), 1.2028 (fast); trim-mode margin 78.4°, 80.7°, 74.8° (CI run of commit fae67f1).
    * - R4
      - The W3p40 PNP's zero-TC voltage is 1.23 V, so a trim to 1.200 V leaves about 80 ppm/C.
      - serious
      - W0p68L0p68 array; the core runs at its own zero-TC voltage near 1.22 V and a divider gives
        1.200 V to the filter.
      - drift row at every corner; ``tail_vsd_v`` of the stability bench at slow
-     - Fixed. Drift 26.6 ppm/C (tt), 22.3 (slow), 30.4 (fast) (CI run of commit bcddf72); tail VSD 0.238 V at slow (plan: 0.12 V).
+     - Fixed. Drift 27.4 ppm/C (tt), 32.6 (slow), 24.8 (fast) (CI run of commit fae67f1); tail VSD 0.235 V at slow (plan: 0.12 V).
    * - R5
      - A PTAT trim of the amplifier's offset leaves drift that the corner rows never see.
      - serious
-     - Input pair sized for σ(Vos) of about 0.3 mV; trimmed drift recorded over 30 seeds.
+     - Input pair sized for σ(Vos) of about 0.3 mV; trimmed drift recorded over 30 seeds. The seeds showed that the PNP array's mismatch, not the amplifier's, set the worst drift (the kit's W0p68 PNP has a beta of 6 to 20 over temperature and its IS mismatch scales XTI), so the array became 1:24 in a 5×5 block, which lowers the core's gain from 8.2 to 5.4, with a 19.0 kΩ resistor in each group's base that takes beta and its mismatch out of delta VEB.
      - ``make drift-seeds`` at tt, slow and fast
-     - Open. 30 seeds at each corner, trimmed at 27 C (``make drift-seeds``, doc/runs/drift-seeds.txt): tt 21.3 to 59.0 ppm/C, slow 21.3 to 49.1, fast 19.5 to 75.6. Fast seed 5 misses 60 ppm/C. Its amplifier offset is 0.42 mV (va − vb), which predicts about 9 ppm/C; rerun by hand with the kit's PNP IS mismatch switched off it drifts 45.3 ppm/C, with BF mismatch off 64.7, so the PNP array's mismatch, not the amplifier's, dominates. Listed in signoff/pending; no design attempt yet.
+     - Fixed. 30 seeds at each corner, trimmed at 27 C (``make drift-seeds``, doc/runs/drift-seeds.txt): tt 23.1 to 39.6 ppm/C (σ 4.2), slow 24.3 to 45.2 (σ 5.5), fast 22.4 to 36.9 (σ 3.9); no seed misses 60 ppm/C. The 1:8 core gave tt 21.3 to 59.0, slow 21.3 to 49.1 and fast 19.5 to 75.6, with fast seed 5 over the limit (design notes, "Drift over mismatch").
    * - R6
      - The trim switches' on-resistance breaks the binary weights and the bits' independence.
      - serious
      - LSB of 2.3 mV at 27 C; lvt PMOS switches of at most 1 % of their segment.
      - lsb row at every corner, on the schematic and on the extracted core; model row
-     - Fixed. Largest step 2.31 mV (tt), 1.76 (slow), 2.93 (fast) in the macro (CI run of commit bcddf72). The model, fitted from codes 0 and 2^k, matches all 64 codes at −40, 27 and 105 C within 0.085, 0.092 and 0.081 mV at tt, slow and fast, so the bits do not interact beyond that (model bench, build/datasheet-model). The planted model fault (S4 drawn as a standard-threshold device) makes them interact and reads 4.77 mV.
+     - Fixed. Largest step 2.30 mV (tt), 1.77 (slow), 2.93 (fast) in the macro (CI run of commit fae67f1). The model, fitted from codes 0 and 2^k, matches all 64 codes at −40, 27 and 105 C within 0.086, 0.094 and 0.081 mV at tt, slow and fast, so the bits do not interact beyond that (model bench, build/datasheet-model). The planted model fault (S4 drawn as a standard-threshold device) makes them interact and reads 4.77 mV.
    * - R7
      - The noise budget missed the floor above the multiplier's zero and understated the core.
      - serious
      - Core at 1.5 µA a branch; 40 pF of gate on VOUT rolls off the floor; the noise bench lists
        the largest contributors.
      - noise row at every corner
-     - Fixed. 29.4 µV (tt), 23.3 (slow), 37.2 (fast) (CI run of commit bcddf72); Rm's two cells give 9.35 µV each at tt, the largest contributors.
+     - Fixed. 25.4 µV (tt), 20.2 (slow), 31.7 (fast) (CI run of commit fae67f1); Rm's two cells give 13.7 µV each at tt over the bench's 0.1 Hz to 1 MHz sweep, the largest contributors.
    * - R8
      - A 16-bit error word overflows during the search, and a neighbour can wrap from 63 to 0.
      - serious
@@ -75,7 +75,7 @@ layout and the other blocks are schematics.
      - serious
      - The settle bench takes t0 = tramp·1.62/VDD from the source ramp.
      - settle row at slow
-     - Fixed. 45.6 µs for the 1 µs ramp and 0 µs for the 1 ms ramp at slow (CI run of commit bcddf72).
+     - Fixed. 40.5 µs for the 1 µs ramp and 0 µs for the 1 ms ramp at slow (CI run of commit fae67f1).
    * - C1
      - The model's bit weights are fixed while the transistors' are PTAT, and a comparison at the
        corner's own temperature alone would not see it.
@@ -104,20 +104,20 @@ layout and the other blocks are schematics.
      - serious
      - A power-up hold (tupref_hold): a 72 MΩ res_xhigh_po timer on 60 pF of NMOS gate, the bias lines' own resistor and capacitor type, into a Schmitt trigger, NOR-ed with TRIM_MODE. It keeps the filter bypassed for 2 to 4 ms after power-up, at least 1 ms after the bias lines settle, and re-arms when the supply goes away.
      - powerup bench, row ``ready`` (at most 10 ms) at every corner, both ramps; chain bench
-     - Fixed. VOUT within 1 mV in 0.15 to 0.58 ms at every corner and both ramps (CI run of commit bcddf72); the chain bench no longer shows a wrong-way step when trim mode is left. The core's start-up overshoot now reaches VOUT through the bypass: up to 50.4 mV with the 1 µs ramp and 10.3 mV with the 1 ms ramp (``overshoot_mv`` of the powerup bench, CI run of commit bcddf72).
+     - Fixed. VOUT within 1 mV in 0.15 to 0.58 ms at every corner and both ramps (CI run of commit fae67f1); the chain bench no longer shows a wrong-way step when trim mode is left. The core's start-up overshoot now reaches VOUT through the bypass: up to 36.3 mV with the 1 µs ramp and 11.0 mV with the 1 ms ramp (``overshoot_mv`` of the powerup bench, CI run of commit fae67f1).
    * - A2
      - PSRR at 1 kHz misses 60 dB at three crossings (P2's cascode and the bias mirror out of
        headroom at 1.62 V).
      - serious
      - The filter runs at 0.4 µA with P1 and P2 near saturation across a wider source stack, their cascodes at L = 4 µm (the kit's pfet output conductance is four to five times lower there than at 5 to 20 µm), a wide-swing source replica, and cascoded bias sinks; bias_p rises from 0.12 to 0.36 V at ss, −40 C, 1.62 V.
      - signoff/crossings.toml, psrr rows at those three crossings; ``make crossings``
-     - Fixed. 70.5, 72.8 and 79.2 dB at the three crossings (signoff/crossings.toml, CI run of commit bcddf72).
+     - Fixed. 71.2, 73.6 and 82.0 dB at the three crossings (signoff/crossings.toml, CI run of commit fae67f1).
    * - A3
      - Drift reaches 131 ppm/C at fs: the amplifier's mirror-side input device in triode at 105 C.
      - serious
      - A two-gate mirror load of W/L 0.64 and a second-stage device at the mirror's VGS. The pair keeps at least 0.226 V of VSD at 105 C and 1.62 V at all five process corners.
      - signoff/crossings.toml, drift rows at sf and fs
-     - Fixed. Drift 22.9 ppm/C at fs and 30.9 at sf (signoff/crossings.toml, CI run of commit bcddf72).
+     - Fixed. Drift 28.4 ppm/C at fs and 27.6 at sf (signoff/crossings.toml, CI run of commit fae67f1).
    * - A4
      - The drift bench trimmed at the corner's temperature, because each ``reset`` reloads
        ``.temp``.
@@ -126,13 +126,13 @@ layout and the other blocks are schematics.
        temperature it ran at.
      - row ``trim_temperature`` (drift.trim_temp_c = 27) at every corner and at sf and fs
      - Fixed. Every operating point of the trim ran at 27 C at tt, slow, fast, sf and fs; drift
-       26.6, 22.3 and 30.4 ppm/C at tt, slow and fast (CI run of commit bcddf72).
+       27.4, 32.6 and 24.8 ppm/C at tt, slow and fast (CI run of commit fae67f1).
    * - A5
      - The start-up's release margin at the slow corner is not shown under mismatch.
      - risk
      - None needed so far.
      - row ``settle_mismatch``: settle bench, 30 samples at slow, both ramps
-     - Shown. Every one of 30 samples at slow settles within 58.8 µs with the 1 µs ramp and before the supply reaches 1.62 V with the 1 ms ramp (CI run of commit bcddf72). The start sense was weakened (L = 4 µm) to release 0.1 V higher, after the stronger amplifier slowed start-up at tt.
+     - Shown. Every one of 30 samples at slow settles within 51.6 µs with the 1 µs ramp and before the supply reaches 1.62 V with the 1 ms ramp (CI run of commit fae67f1). The start sense was weakened (L = 4 µm) to release 0.1 V higher, after the stronger amplifier slowed start-up at tt.
    * - A6
      - The chain bench rang numerically after trim mode was left (trapezoidal integration).
      - minor
@@ -144,13 +144,13 @@ layout and the other blocks are schematics.
      - minor
      - The tupref_rm cells are found by their instance names in the macro.
      - noise bench's contributor lines
-     - Fixed. Rm's two cells lead the listing at 9.35 µV each at tt (CI run of commit bcddf72).
+     - Fixed. Rm's two cells lead the listing at 13.7 µV each at tt over the bench's 0.1 Hz to 1 MHz sweep (CI run of commit fae67f1).
    * - A8
      - Gain margin is 8.0 dB at fast in normal mode, and the phase falls steeply past crossover.
      - serious
      - Seventeen output-stage load units, a short second-stage device and a 69 kΩ nulling resistor.
      - row ``gain_margin`` (at least 10 dB), both modes, every corner
-     - Fixed. At least 13.6 dB in both modes at the three corners and 13.5 dB at the five crossings where the first amplifier had less than 10 dB (CI run of commit bcddf72). At least 13.5 dB in both modes at all ten crossings (stability bench, doc/runs/crossings.txt).
+     - Fixed. At least 12.9 dB in both modes at the three corners and 12.8 dB at the five crossings where the first amplifier had less than 10 dB (CI run of commit fae67f1). At least 12.8 dB in both modes at all ten crossings (stability bench, doc/runs/crossings.txt).
    * - A9
      - Supply rejection has humps at 18 to 42 Hz and near 80 kHz that the 1 kHz row does not
        see.
@@ -163,13 +163,13 @@ layout and the other blocks are schematics.
      - datasheet
      - None: it is the architecture's; the 10 Hz to 100 kHz row does not cover it.
      - the datasheet's noise density and 0.1 to 10 Hz figure
-     - Shown. The noise bench sweeps from 0.1 Hz to 1 MHz and prints ``noise_0p1_10hz_uv``: 22.7, 23.0 and 21.9 µV rms from 0.1 to 10 Hz at tt, slow and fast, against 29.4, 23.3 and 37.2 µV from 10 Hz to 100 kHz (noise bench, build/datasheet); the datasheet shows the density.
+     - Shown. The noise bench sweeps from 0.1 Hz to 1 MHz and prints ``noise_0p1_10hz_uv``: 18.7, 19.0 and 17.7 µV rms from 0.1 to 10 Hz at tt, slow and fast, against 25.4, 20.2 and 31.7 µV from 10 Hz to 100 kHz (noise bench, build/datasheet, commit a962ae7); the datasheet shows the density.
    * - A11
      - σ(δ) is 1.92 mV over 200 seeds, and two seeds miss the trimmed row after trim.
      - serious
      - The P cascodes, which dominated σ(δ) while P1 and P2 sat in triode, now sit over a P stack near saturation; M1 and M2 are six L = 20 µm, W = 32 µm devices in series at 0.4 µA, and Rm is 48 MΩ in two cells. Per-device sensitivities predicted 0.64 mV.
      - ``make trim-seeds`` (200 seeds at tt), recorded in doc/runs/trim-seeds.txt
-     - Fixed. σ(δ) 0.561 mV over 200 seeds at tt, mean +0.006 mV, and every seed converges and trims within 1.13 mV (``make trim-seeds``, doc/runs/trim-seeds.txt); 0.487 mV over CI's 30 seeds (CI run of commit bcddf72).
+     - Fixed. σ(δ) 0.631 mV over 200 seeds at tt, mean +0.15 mV, and every seed converges and trims within 1.11 mV (``make trim-seeds``, doc/runs/trim-seeds.txt); 0.74 mV over CI's 30 seeds (CI run of commit fae67f1).
    * - A12
      - The leaf cells' xschem schematics are typed out by a general generator and do not read as
        schematics.

@@ -8,7 +8,7 @@ filtered node is the output pin VOUT. A trim-mode pin shorts the filter so that 
 core directly during the production trim.
 
 ```
- TRIM[5:0] ──► core: Q1 │ 8×Q, R1a R1b R2, trim string R0 ◄──── VREF ─────┐
+ TRIM[5:0] ──► core: Q1 │ 24×Q, R1a R1b R2, Rbase, trim string R0 ◄ VREF ─┐
                   va, vb ───────────────────────────────► amplifier ──────┘
  start-up ──► kicks the amplifier's bias, tilts va until the core conducts │
  bias ◄── reference currents from VREF ──► amplifier, P1, P2, cascodes     │
@@ -30,7 +30,7 @@ core directly during the production trim.
 | TRIM_MODE | input | high shorts the filter resistor, Rm and the bias-line filters for the production trim |
 
 The bandgap core, its trim string and the error amplifier are one drawn cell, tupref_core
-(layout/tupref_core.tcl, about 220 by 260 µm, 56,689 µm²). The other blocks are schematics. The
+(layout/tupref_core.tcl, about 223 by 266 µm, 59,327 µm²). The other blocks are schematics. The
 datasheet, with its curves and application notes, is [doc/datasheet.md](doc/datasheet.md).
 
 ![Drawn core](doc/tupref_core.png)
@@ -38,29 +38,28 @@ datasheet, with its curves and application notes, is [doc/datasheet.md](doc/data
 
 ## Results
 
-The rows below come from the CI run of commit d5658bb (`.ci/run` in a fresh clone with an empty HOME, exit 0 in 1,244 s, about 21 minutes on 8 cores while a 30-seed drift run used five of them). The core is simulated as its extracted layout (capacitance
+The rows below come from the CI run of commit fae67f1 (`.ci/run` in a fresh clone with an empty HOME and CI=true, exit 0 in 1,261 s, about 21 minutes on 8 cores while a trim-seed run used three of them for the first 15 minutes). After fae67f1 only documents, curves and run records changed. The core is simulated as its extracted layout (capacitance
 only) in every row; the start-up, bias, filter and hold are schematics with estimated wire loads.
-A second whole run on commit a134dc5 (after d5658bb only documents, curves and the pending list changed) passed the same
-way in 945 s, about 16 minutes, on an otherwise idle machine. Verdicts: `signoff/tupref.toml`, `signoff/tupref_core.toml` and `signoff/crossings.toml` each SIGNOFF PASS, with all four planted faults caught; 137 unit tests pass.
+Verdicts: `signoff/tupref.toml`, `signoff/tupref_core.toml` and `signoff/crossings.toml` each SIGNOFF PASS, with all four planted faults caught; 137 unit tests pass.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| VOUT, mid code, after power-up (function_typ, function) | 1.176 to 1.224 V at tt, 1.14 to 1.26 V | 1.2005 V | 1.1962 V | 1.2008 V |
-| Supply current (idd) | at most 20 µA at tt | 9.86 µA | | |
-| Core settling after the supply crosses 1.62 V, 1 µs / 1 ms ramp (settle) | at most 200 µs | 48.3 / 0 µs | 45.6 / 0 µs | 44.2 / 0 µs |
-| Core settling, 30 mismatch samples, both ramps (settle_mismatch) | at most 200 µs | | 58.9 µs worst | |
-| VOUT within 1 mV after power-up in normal mode, 1 µs / 1 ms ramp (ready) | at most 10 ms | 0.45 / 0.24 ms | 0.58 / 0.42 ms | 0.37 / 0.15 ms |
-| Phase margin, normal / trim mode (pm) | at least 45° | 83.3° / 80.4° | 84.6° / 82.5° | 81.1° / 77.4° |
-| Gain margin, normal / trim mode (gain_margin) | at least 10 dB | 16.1 / 17.9 dB | 18.1 / 19.6 dB | 13.6 / 15.9 dB |
-| Error after the production trim, 30 seeds (trimmed) | at most 3 mV | 1.09 mV worst | | |
+| VOUT, mid code, after power-up (function_typ, function) | 1.176 to 1.224 V at tt, 1.14 to 1.26 V | 1.2039 V | 1.1991 V | 1.2028 V |
+| Supply current (idd) | at most 20 µA at tt | 9.94 µA | | |
+| Core settling after the supply crosses 1.62 V, 1 µs / 1 ms ramp (settle) | at most 200 µs | 43.2 / 0 µs | 40.5 / 0 µs | 40.3 / 0 µs |
+| Core settling, 30 mismatch samples, both ramps (settle_mismatch) | at most 200 µs | | 51.6 µs worst | |
+| VOUT within 1 mV after power-up in normal mode, 1 µs / 1 ms ramp (ready) | at most 10 ms | 0.45 / 0.24 ms | 0.58 / 0.42 ms | 0.38 / 0.15 ms |
+| Phase margin, normal / trim mode (pm) | at least 45° | 81.0° / 78.4° | 82.7° / 80.7° | 78.2° / 74.8° |
+| Gain margin, normal / trim mode (gain_margin) | at least 10 dB | 15.3 / 17.0 dB | 17.3 / 18.7 dB | 12.9 / 15.0 dB |
+| Error after the production trim, 30 seeds (trimmed) | at most 3 mV | 1.08 mV worst | | |
 | Trim search converges, 30 seeds (converged) | every seed | 30 of 30 | | |
-| Untrimmed error at mid code, 3σ about the mean (untrimmed) | printed | −17.6 to +16.8 mV | | |
-| Largest step between adjacent codes (lsb) | at most 4 mV | 2.29 mV | 1.76 mV | 2.92 mV |
-| Box-method drift, trimmed at 27 C (drift, trim_temperature) | at most 60 ppm/C, stretch 30 | 26.6 ppm/C | 22.3 ppm/C | 30.4 ppm/C |
-| Output noise, 10 Hz to 100 kHz (noise) | at most 60 µV, stretch 30 at tt | 29.4 µV | 23.3 µV | 37.2 µV |
-| Filter −3 dB frequency (f3db) | at most 25 Hz | 10.5 Hz | 6.0 Hz | 19.6 Hz |
-| PSRR at 1 kHz at VOUT (psrr) | at least 60 dB | 89.1 dB | 84.0 dB | 82.8 dB |
-| Model against transistors, 64 codes at −40, 27 and 105 C, Icarus and Verilator (model) | at most 1 mV | 0.085 mV | 0.092 mV | 0.081 mV |
+| Untrimmed error at mid code, 3σ about the mean (untrimmed) | printed | −8.0 to +14.2 mV | | |
+| Largest step between adjacent codes (lsb) | at most 4 mV | 2.30 mV | 1.77 mV | 2.93 mV |
+| Box-method drift, trimmed at 27 C (drift, trim_temperature) | at most 60 ppm/C, stretch 30 | 27.4 ppm/C | 32.6 ppm/C | 24.8 ppm/C |
+| Output noise, 10 Hz to 100 kHz (noise) | at most 60 µV, stretch 30 at tt | 25.4 µV | 20.2 µV | 31.7 µV |
+| Filter −3 dB frequency (f3db) | at most 25 Hz | 10.4 Hz | 6.0 Hz | 19.4 Hz |
+| PSRR at 1 kHz at VOUT (psrr) | at least 60 dB | 92.4 dB | 87.1 dB | 85.3 dB |
+| Model against transistors, 64 codes at −40, 27 and 105 C, Icarus and Verilator (model) | at most 1 mV | 0.086 mV | 0.094 mV | 0.081 mV |
 | Sequencer bench failures, ten cases in Icarus and Verilator (seq_bench) | 0 | 0 | | |
 | Sequencer outputs unknown after reset, Icarus (seq_reset) | 0 | 0 | | |
 | Sequencer worst slack at the slow / fast Liberty corner, 5 % derate (seq_slack_slow, seq_slack_fast) | at least 0 | 1.389 / 0.129 ns | | |
@@ -69,20 +68,20 @@ way in 945 s, about 16 minutes, on an otherwise idle machine. Verdicts: `signoff
 The model and sequencer rows come from the behavioural model, the sequencer's rows from its
 bench, reset test and OpenROAD flow; the others from the transistors. The drawn core on its own
 (`signoff/tupref_core.toml`, same run) passes DRC in the kit's KLayout deck and in Magic, matches
-its schematic in Netgen, and gives a largest step of 2.29, 1.76 and 2.92 mV at tt, slow and fast
+its schematic in Netgen, and gives a largest step of 2.30, 1.77 and 2.93 mV at tt, slow and fast
 on the extracted netlist. The crossing rows (`signoff/crossings.toml`, same run) give PSRR of at
-least 70.5 dB at the three low-supply crossings, drift of 30.9 (sf) and 22.9 ppm/C (fs), and a
-gain margin of at least 13.5 dB at five crossings.
+least 71.2 dB at the three low-supply crossings, drift of 27.6 (sf) and 28.4 ppm/C (fs), and a
+gain margin of at least 12.8 dB at five crossings.
 
 The planted faults, each a patch that signoff applies to a copy: the Rm switch driven by the
 inverted trim signal (caught by the f3db row), the bit-4 trim switch drawn as a standard-threshold
 device in schematic and layout (caught by the model row), the wrap of the neighbour above code 63
-in the sequencer (caught by its bench), and an emitter contact left out of the PNP array (caught
-by LVS).
+in the sequencer (caught by its bench), and the emitter contacts of the PNP array's top row left
+out (caught by LVS).
 
-The drift stretch goal is missed at the fast corner by 0.4 ppm/C; it gates nothing. Over 30
-mismatch seeds at the fast corner one seed drifts 75.6 ppm/C, over the 60 ppm/C limit (see the
-longer runs below); it stands in signoff/pending.
+The drift stretch goal of 30 ppm/C is missed at the slow corner by 2.6 ppm/C; it gates nothing.
+Over 30 mismatch seeds at each corner every seed holds 60 ppm/C (see the longer runs below), and
+signoff/pending is empty.
 
 ### Longer runs
 
@@ -90,15 +89,13 @@ These run outside CI, on the extracted core as CI's rows do, and their records a
 
 | Run | Command | Result |
 |---|---|---|
-| Production trim, 200 seeds at tt | `make trim-seeds` | 200 of 200 converge and none misses: worst 1.13 mV after trim, σ(δ) 0.561 mV (mean +0.006 mV, −1.31 to +1.44 mV), untrimmed σ 5.83 mV about a mean of +0.37 mV (doc/runs/trim-seeds.txt) |
-| Trimmed drift, 30 seeds at tt, slow and fast | `make drift-seeds` | tt 21.3 to 59.0 ppm/C (σ 8.8), slow 21.3 to 49.1 (σ 6.6), fast 19.5 to 75.6 (σ 13.9). One seed misses the 60 ppm/C that every seed must hold: fast seed 5, 75.6 ppm/C, listed in signoff/pending (doc/runs/drift-seeds.txt) |
-| Short benches at ten crossings of process, supply, temperature and passives | `make crossings` | codes, psrr, filter and noise at all ten crossings, drift at sf and fs, settle with both ramps and stability in both modes at all ten. Every figure within the specification's limits: PSRR at least 70.5 dB, largest step at most 2.92 mV, −3 dB at most 19.6 Hz, noise at most 37.3 µV, settling at most 70.3 µs (1 µs ramp; within 1 % before the supply reaches 1.62 V with the 1 ms ramp), phase margin at least 77.1°, gain margin at least 13.5 dB, drift 30.9 (sf) and 22.9 ppm/C (fs) (doc/runs/crossings.txt) |
+| Production trim, 200 seeds at tt | `make trim-seeds` | 200 of 200 converge and none misses: worst 1.11 mV after trim, σ(δ) 0.631 mV (mean +0.15 mV, −1.40 to +1.41 mV), untrimmed σ 4.07 mV about a mean of +3.35 mV at mid code (doc/runs/trim-seeds.txt) |
+| Trimmed drift, 30 seeds at tt, slow and fast | `make drift-seeds` | tt 23.1 to 39.6 ppm/C (σ 4.2), slow 24.3 to 45.2 (σ 5.5), fast 22.4 to 36.9 (σ 3.9); every seed holds the 60 ppm/C that each must (doc/runs/drift-seeds.txt). The 1:8 core before it gave up to 75.6 ppm/C at fast (design notes, "Drift over mismatch") |
+| Short benches at ten crossings of process, supply, temperature and passives | `make crossings` | codes, psrr, filter and noise at all ten crossings, drift at sf and fs, settle with both ramps and stability in both modes at all ten. Every figure within the specification's limits: PSRR at least 71.2 dB, largest step at most 2.93 mV, −3 dB at most 19.4 Hz, noise at most 31.8 µV, settling at most 64.6 µs (1 µs ramp; within 1 % before the supply reaches 1.62 V with the 1 ms ramp), phase margin at least 74.4°, gain margin at least 12.8 dB, drift 27.6 (sf) and 28.4 ppm/C (fs) (doc/runs/crossings.txt) |
 | The datasheet's runs | `make datasheet-runs` | line regulation, load, the curves' benches and the model bench at tt, slow and fast; figures in doc/datasheet.md |
 
-The trim seeds and the tt drift seeds ran with Newton limits of 500 iterations (the configuration
-up to commit 1d3f767); the slow and fast drift seeds, the crossings and the datasheet's runs ran
-with ngspice's own limits (commit 46ff1da and later). The circuits are the same throughout, and
-scratch runs with both settings gave the same figures to 1 µV (doc/design-notes.md).
+All four ran on the 1:24 core of commit a962ae7 with ngspice's own Newton limits; the trim seeds,
+the drift seeds and the crossings were rerun there after the change of the PNP array.
 
 signoff/crossings.toml keeps as CI rows the crossings where a block failed in the first design:
 PSRR at three low-supply crossings, drift at sf and fs, and gain margin at five crossings.
@@ -136,7 +133,7 @@ The whole chain at typical, from power-up, printing VOUT and the supply current:
 
     make chain
 
-The tests: the unit tests, then `signoff run` on each configuration in signoff/ (about 16 minutes on
+The tests: the unit tests, then `signoff run` on each configuration in signoff/ (about 16 to 21 minutes on
 8 cores):
 
     make check

@@ -1,7 +1,7 @@
 # Tupref datasheet
 
 Tupref is a trimmed, low-noise 1.2 V reference hard macro for the ADC and comparators of a SKY130
-microcontroller. A Kuijk bandgap core on a 1:8 PNP array sets VREF near 1.22 V, and a 6-bit trim
+microcontroller. A Kuijk bandgap core on a 1:24 PNP array with base-current compensation sets VREF near 1.22 V, and a 6-bit trim
 of its resistor string moves it in steps of about 2.3 mV. A two-stage Miller amplifier closes the
 core's loop, and a divider takes 1.200 V from VREF. The divider feeds a 1 MΩ resistor into a
 resistor-enhanced current-mode capacitor multiplier, which makes 50 pF of MIM act as a capacitor of
@@ -9,14 +9,14 @@ several nF. The filtered node is the output pin VOUT, with no external part and 
 trim-mode pin bypasses the filter so that a tester sees the core directly during the production
 trim, and a power-up hold closes the same bypass for 2 to 4 ms after the supply comes up.
 
-We simulated every figure below in ngspice 45 on the sky130A kit. The core (bandgap, trim string
+Every figure below was simulated in ngspice 45 on the sky130A kit. The core (bandgap, trim string
 and amplifier) is its drawn and extracted layout, capacitance only. The start-up, bias, filter and
 hold are schematics with estimated wire loads. Each figure names the run that made it.
 
 ## Block diagram
 
 ```
- TRIM[5:0] ──► core: Q1 │ 8×Q, R1a R1b R2, trim string ◄──────── VREF ─────┐
+ TRIM[5:0] ──► core: Q1 │ 24×Q, R1a R1b R2, Rbase, trim string ◄ VREF ─────┐
                   va, vb ─────────────────────────────────► amplifier ─────┘
  start-up ──► kicks the amplifier's bias, tilts va until the core conducts
  bias ◄── reference currents from VREF ──► amplifier, P1, P2, cascodes
@@ -47,39 +47,38 @@ table.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Specification | Source |
 |---|---|---|---|---|---|---|
-| VOUT after trim | 27 C, tt, 200 mismatch seeds | −1.13 mV | | +1.11 mV | within ±3 mV of 1.200 V | [T] |
-| VOUT before trim | mid code, 27 C, tt, 200 seeds | −15.7 mV | σ 5.83 mV | +16.8 mV | printed | [T] |
-| VOUT, mid code | after power-up | 1.1962 V | 1.2005 V | 1.2008 V | 1.14 to 1.26 V | [D] chain |
-| Trim step (LSB) | largest step between adjacent codes | 1.76 mV | 2.29 mV | 2.92 mV | at most 4 mV | [C] codes |
-| Trim range | VREF at code 0 to code 63, tt | | 1.1477 to 1.2918 V | | | [C] codes |
-| Drift, box method | trimmed at 27 C, −40 to 105 C | 22.3 ppm/C | 26.6 ppm/C | 30.4 ppm/C | at most 60 ppm/C | [C] drift |
-| Drift over seeds | trimmed at 27 C, 30 seeds at each corner | 19.5 ppm/C | 21.3 to 59.0 ppm/C | 75.6 ppm/C (one seed at fast) | at most 60 ppm/C | [S] |
-| Output noise | 10 Hz to 100 kHz | 23.3 µV rms | 29.4 µV rms | 37.2 µV rms | at most 60 µV rms | [D] noise |
-| Output noise | 0.1 to 10 Hz | 21.9 µV rms | 22.7 µV rms | 23.0 µV rms | | [D] noise |
-| Filter −3 dB frequency | normal mode | 6.0 Hz | 10.5 Hz | 19.6 Hz | at most 25 Hz | [D] filter |
+| VOUT after trim | 27 C, tt, 200 mismatch seeds | −1.08 mV | | +1.11 mV | within ±3 mV of 1.200 V | [T] |
+| VOUT before trim | mid code, 27 C, tt, 200 seeds | −9.5 mV | σ 4.07 mV | +14.1 mV | printed | [T] |
+| VOUT, mid code | after power-up | 1.1991 V | 1.2039 V | 1.2039 V | 1.14 to 1.26 V | [D] chain |
+| Trim step (LSB) | largest step between adjacent codes | 1.77 mV | 2.30 mV | 2.93 mV | at most 4 mV | [C] codes |
+| Trim range | VREF at code 0 to code 63, tt | | 1.1527 to 1.2977 V | | | [C] codes |
+| Drift, box method | trimmed at 27 C, −40 to 105 C | 24.8 ppm/C | 27.4 ppm/C | 32.6 ppm/C | at most 60 ppm/C | [C] drift |
+| Drift over seeds | trimmed at 27 C, 30 seeds at each corner | 22.4 ppm/C | 23.1 to 39.6 ppm/C | 45.2 ppm/C | at most 60 ppm/C | [S] |
+| Output noise | 10 Hz to 100 kHz | 20.2 µV rms | 25.4 µV rms | 31.7 µV rms | at most 60 µV rms | [D] noise |
+| Output noise | 0.1 to 10 Hz | 17.7 µV rms | 18.7 µV rms | 19.0 µV rms | | [D] noise |
+| Filter −3 dB frequency | normal mode | 6.0 Hz | 10.4 Hz | 19.4 Hz | at most 25 Hz | [D] filter |
 | Filter offset δ | normal-mode VOUT less the filter input, nominal | 0.12 mV | 0.12 mV | 0.30 mV | | [D] filter |
-| PSRR at VOUT | 1 kHz | 82.8 dB | 89.1 dB | 89.1 dB | at least 60 dB | [D] psrr |
-| Line regulation | 1.62 to 1.98 V, mid code | 231 µV/V | 300 µV/V | 478 µV/V | | [D] line |
-| Supply current | normal mode, after power-up | 8.23 µA | 9.86 µA | 11.72 µA | at most 20 µA at tt | [D] chain |
-| Core settling | VREF within 1 % after VDD crosses 1.62 V, 1 µs ramp | 44.2 µs | 48.3 µs | 48.3 µs | at most 200 µs | [C] settle |
-| VOUT ready | within 1 mV after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 0.37 / 0.15 ms | 0.45 / 0.24 ms | 0.58 / 0.42 ms | | [D] powerup |
-| Power-up overshoot | normal mode, 1 µs / 1 ms ramp | 10.7 / 9.2 mV | 49.4 / 9.5 mV | 49.9 / 10.3 mV | | [D] powerup |
-| Phase margin | normal / trim mode | 81.1° / 77.4° | 83.3° / 80.4° | 84.6° / 82.5° | at least 45° | [D] stability |
-| Gain margin | normal / trim mode | 13.6 / 15.9 dB | 16.1 / 17.9 dB | 18.1 / 19.6 dB | | [D] stability |
-| DC load error | VOUT change per nA drawn | 0.96 mV/nA | 1.04 mV/nA | 1.11 mV/nA | | [D] load |
-| Model against transistors | VOUT in trim mode, 64 codes at −40, 27 and 105 C | 0.081 mV | 0.085 mV | 0.092 mV | at most 1 mV | [M] |
+| PSRR at VOUT | 1 kHz | 85.3 dB | 92.4 dB | 92.4 dB | at least 60 dB | [D] psrr |
+| Line regulation | 1.62 to 1.98 V, mid code | 189 µV/V | 242 µV/V | 383 µV/V | | [D] line |
+| Supply current | normal mode, after power-up | 8.29 µA | 9.94 µA | 11.78 µA | at most 20 µA at tt | [D] chain |
+| Core settling | VREF within 1 % after VDD crosses 1.62 V, 1 µs ramp | 40.3 µs | 43.2 µs | 43.2 µs | at most 200 µs | [C] settle |
+| VOUT ready | within 1 mV after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 0.38 / 0.15 ms | 0.45 / 0.24 ms | 0.58 / 0.42 ms | | [D] powerup |
+| Power-up overshoot | normal mode, 1 µs / 1 ms ramp | 11.4 / 9.9 mV | 30.7 / 10.2 mV | 36.3 / 11.0 mV | | [D] powerup |
+| Phase margin | normal / trim mode | 78.2° / 74.8° | 81.0° / 78.4° | 82.7° / 80.7° | at least 45° | [D] stability |
+| Gain margin | normal / trim mode | 12.9 / 15.0 dB | 15.3 / 17.0 dB | 17.3 / 18.7 dB | | [D] stability |
+| DC load error | VOUT change per nA drawn | 0.96 mV/nA | 1.04 mV/nA | 1.12 mV/nA | | [D] load |
+| Model against transistors | VOUT in trim mode, 64 codes at −40, 27 and 105 C | 0.081 mV | 0.086 mV | 0.094 mV | at most 1 mV | [M] |
 
 Sources. Every transistor figure simulates the drawn core's extracted layout (capacitance only)
 with the other blocks as schematics.
 
-- [D] The datasheet runs, `make datasheet-runs` on the benches of commit b445cd8 (folders
-  build/datasheet, build/datasheet-stability, build/datasheet-powerup, build/datasheet-load).
-- [C] The CI run of commit d5658bb (`.ci/run` in a fresh clone, signoff/tupref.toml).
+- [D] The datasheet runs, `make datasheet-runs` on commit a962ae7 (folders build/datasheet,
+  build/datasheet-stability, build/datasheet-powerup, build/datasheet-load).
+- [C] The CI run of commit fae67f1 (`.ci/run` in a fresh clone, signoff/tupref.toml).
 - [T] `make trim-seeds`, 200 seeds at tt (doc/runs/trim-seeds.txt).
 - [S] `make drift-seeds`, 30 seeds at each corner (doc/runs/drift-seeds.txt).
 - [M] The model bench, `signoff sim doc/datasheet.toml model --corner tt,slow,fast`
-  (build/datasheet-model, commit c6b049f); Icarus and Verilator give the same figures. CI's run
-  of commit d5658bb gives the same three.
+  (build/datasheet-model, commit a962ae7); Icarus and Verilator give the same figures.
 
 
 ## Curves
@@ -90,10 +89,10 @@ each one; the corner colours are tt blue, slow green and fast red.
 ![VOUT against temperature](figures/vout_temperature.png)
 
 VOUT against temperature for 30 mismatch seeds at tt, each trimmed at 27 C by the production
-procedure on the transistors ([S]). The spread at 27 C is the trim's residue. Every tt seed holds
-60 ppm/C (worst 59.0); at the fast corner one seed of 30 drifts 75.6 ppm/C, which misses the
-specification. Reruns of that seed with the kit's PNP mismatch switched off show that the PNP
-array's mismatch dominates its drift.
+procedure on the transistors ([S]). The spread at 27 C is the trim's residue. Every seed holds
+60 ppm/C: the worst of 30 is 39.6 ppm/C at tt, 45.2 at slow and 36.9 at fast. The 1:24 array with
+a resistor in each base keeps the PNP's low and mismatched beta out of the core's ΔVEB; the 1:8
+array without them let one fast seed of 30 drift 75.6 ppm/C.
 
 ![Trim error histograms](figures/trim_histogram.png)
 
@@ -114,15 +113,15 @@ trim string carries the core's PTAT current.
 
 Output noise density in normal mode ([D] noise). Below about 10 Hz the density rises, because
 Rm's thermal noise between the mirror gates reaches VOUT multiplied by R·gm2 (about 10); from 0.1
-to 10 Hz VOUT carries 22 to 23 µV rms. Above the pole the multiplier's floor and the 40 pF of
+to 10 Hz VOUT carries 18 to 19 µV rms. Above the pole the multiplier's floor and the 40 pF of
 gate on VOUT shape the density.
 
 ![PSRR](figures/psrr.png)
 
 Supply rejection at VOUT (solid) and at the core's VREF (dotted) from 1 Hz to 1 MHz ([D] psrr).
-From 1 to 100 Hz VOUT rejects 69 to 88 dB over the corners. Above a few kHz the core's own
-rejection falls toward 17 dB, and the filter's floor (the multiplier's series resistance against
-R) limits what reaches VOUT: the least rejection is 56 to 58 dB, near 180 to 200 kHz.
+From 1 to 100 Hz VOUT rejects 72 to 88 dB over the corners. Above a few kHz the core's own
+rejection falls toward 16 dB, and the filter's floor (the multiplier's series resistance against
+R) limits what reaches VOUT: the least rejection is 56 to 58 dB, near 200 to 220 kHz.
 
 ![Filter transfer](figures/filter.png)
 
@@ -144,8 +143,8 @@ chain from power-up in trim mode, released to normal mode at 0.5 ms ([D] chain).
 
 ![Layout](tupref_core.png)
 
-The drawn core, tupref_core (about 220 by 260 µm, 56,689 µm²): the 5×5 PNP block with Q1 in the
-centre, the branch resistors interleaved with end dummies, the trim string in one row with its
+The drawn core, tupref_core (about 223 by 266 µm, 59,327 µm²): the 7×7 PNP block with Q1 in the
+centre of 24 units and a ring of dummies, the branch resistors interleaved with end dummies, the trim string in one row with its
 switches, and the amplifier with its common-centroid input quad.
 
 
@@ -154,14 +153,14 @@ switches, and the amplifier with its common-centroid input quad.
 ### Load
 
 VOUT is the filter's output, so its DC output resistance is the 1 MΩ series resistor. A DC load
-current moves VOUT by about 1 mV per nA (0.96 to 1.11 mV/nA over the corners, [D] load), and the
+current moves VOUT by about 1 mV per nA (0.96 to 1.12 mV/nA over the corners, [D] load), and the
 trim, which runs with no load, does not take it out. Keep the DC load below 100 pA, which costs
 0.1 mV, and the capacitive load at or below 2 pF, which the stability and settling figures
 include.
 
 A sampling input draws charge at every conversion. The load bench joins a discharged 2 pF
 capacitor to VOUT through a transmission gate for half of every 1 ms period. Once settled, VOUT
-sits 2.7 to 3.4 mV low on average, and the sampled value is 2.2 to 2.9 mV low ([D] load). The
+sits 2.8 to 3.4 mV low on average, and the sampled value is 2.2 to 3.0 mV low ([D] load). The
 error is close to R·C·V·f (2.4 mV here) and grows in proportion to the sampling rate and the
 capacitance. An ADC or comparator that samples its reference must therefore take VOUT through a
 buffer unless R·C·V·f stays well below its error budget (for 0.1 mV and 2 pF, below about
@@ -177,7 +176,7 @@ core, and the filter's rejection is gone.
 At power-up the hold cell closes the same bypass for 2 to 4 ms, whatever TRIM_MODE does, so that
 the multiplier's bias lines settle before the filter takes over. VOUT is within 1 mV of its final
 value 0.15 to 0.58 ms after the supply crosses 1.62 V ([D] powerup). With a 1 µs ramp the core's
-start-up overshoots by up to 50 mV at VOUT before it settles; with a 1 ms ramp the overshoot is
+start-up overshoots by up to 36 mV at VOUT before it settles; with a 1 ms ramp the overshoot is
 about 10 mV.
 
 ### Production trim
@@ -232,7 +231,7 @@ Its 31 parameters are read from a file of bare numbers (parameter PARAM_FILE), i
 in the model's source. The model bench fits them at each corner from transistor runs of codes 0
 and 2^k at −40, 27 and 105 C and two supplies, trim mode on and off, and one AC run of the filter,
 and then compares the model with all 64 codes at the three temperatures: the worst difference is
-0.08 to 0.09 mV ([M]), against a limit of 1 mV. The model's pole lies 4 to 5 % below the
-transistors' −3 dB frequency (10.1 against 10.5 Hz at tt), because the filter's zero lifts the
+0.08 to 0.09 mV ([M]), against a limit of 1 mV. The model's pole lies 3 to 5 % below the
+transistors' −3 dB frequency (10.0 against 10.4 Hz at tt), because the filter's zero lifts the
 −3 dB point.
 
