@@ -226,7 +226,8 @@ foreach index $r1b_strips {
 foreach count {1 2 3 4} index {14 15 16 17} {
     resistor XR2_$count 1.41 $r2_length [branch_x $index] $y_strips
 }
-# the base resistors are R2's unit length, so they track R2 over temperature
+# the base resistors are R2's kind and width, 81.45 um long (19.0 kOhm), so they track R2 over
+# temperature and corners
 resistor XRbase1 1.41 $base_length [branch_x 1] $y_strips
 resistor XRbase24 1.41 $base_length [branch_x 30] $y_strips
 resistor dummy_branch_0 1.41 $branch_length [branch_x 0] $y_strips
