@@ -275,14 +275,15 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   mismatch switched off (a scratch copy of the kit's global parameters) the seed drifted 45.3
   ppm/C, and with BF mismatch off 64.7 ppm/C, so the PNP array's mismatch dominated. The start-up
   was fully released over the whole sweep in that seed (tiltp at vdd, start below 0.2 mV).
-- Cause, read from the kit's model and from that seed's run folder rerun by hand with each device's
-  currents printed (a seed keeps its draw when devices keep their order): the W0p68 PNP's beta in
-  that seed at the fast corner is 6.1 to 7.1 at -40 C, 10.8 to 12.9 at 27 C and 18.1 to 22.6 at 105
-  C, and the kit's IS mismatch scales XTI with IS (xti = 1.1 (1 + mm_is)). The Kuijk core forces
-  the emitter currents, so a beta mismatch moves delta VEB by about VT dbeta/(beta (beta + 1)),
-  which shrinks as beta grows with temperature, and an XTI mismatch adds VT dXTI ln(T/T0). Neither
-  is proportional to absolute temperature, so the PTAT trim at 27 C leaves them as drift, and the
-  core's gain of 8.2 multiplied them. In that seed Q1's beta was 6.7 % below nominal.
+- Cause, read from the kit's model and from that seed's run folder rerun outside signoff with each
+  device's currents printed (a seed keeps its draw when devices keep their order): the W0p68 PNP's
+  beta in that seed at the fast corner is 6.1 to 7.1 at -40 C, 10.8 to 12.9 at 27 C and 18.1 to
+  22.6 at 105 C, and the kit's IS mismatch scales XTI with IS (xti = 1.1 (1 + mm_is)). The Kuijk
+  core forces the emitter currents, so a beta mismatch moves delta VEB by about VT dbeta/(beta
+  (beta + 1)), which shrinks as beta grows with temperature, and an XTI mismatch adds VT dXTI
+  ln(T/T0). Neither is proportional to absolute temperature, so the PTAT trim at 27 C leaves them
+  as drift, and the core's gain of 8.2 multiplied them. In that seed Q1's beta was 6.7 % below
+  nominal.
 - Attempt 1, the design now: Q2 is twenty-four units round Q1 in a 5x5 block inside the ring of
   dummies, which lowers the core's gain to 5.4 (R2 as four strips of 61.09 um, 57.1 kOhm, 1.52 uA
   from 86.8 mV at 27 C, tt), and each group has a resistor of R2's 81.45 um unit (19.0 kOhm) in its
@@ -297,7 +298,6 @@ run that made them; a scratch run is one outside the project's benches, on a blo
 - Result on the drawn design, make drift-seeds (doc/runs/drift-seeds.txt): no seed of 90 misses; tt
   23.1 to 39.6 ppm/C (sigma 4.2, was 8.8), slow 24.3 to 45.2 (sigma 5.5, was 6.6), fast 22.4 to
   36.9 (sigma 3.9, was 13.9). Nominal drift 27.4 (tt), 32.6 (slow) and 24.8 ppm/C (fast): the
-  stretch goal of 30 ppm/C, which gates nothing, now misses at slow instead of fast. The
-  nominal curves bow more than at 1:8; which part of the change adds the curvature was not
-  separated.
-  make crossings on the same design: drift 27.6 (sf) and 28.4 ppm/C (fs), every figure within its limit.
+  stretch goal of 30 ppm/C, which gates nothing, now misses at slow instead of fast. The nominal
+  curves bow more than at 1:8; which part of the change adds the curvature was not separated. make
+  crossings on the same design: drift 27.6 (sf) and 28.4 ppm/C (fs), every figure within its limit.
