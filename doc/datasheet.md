@@ -1,13 +1,14 @@
 # Tupref datasheet
 
 Tupref is a trimmed, low-noise 1.2 V reference hard macro for the ADC and comparators of a SKY130
-microcontroller. A Kuijk bandgap core on a 1:24 PNP array with base-current compensation sets VREF near 1.22 V, and a 6-bit trim
-of its resistor string moves it in steps of about 2.3 mV. A two-stage Miller amplifier closes the
-core's loop, and a divider takes 1.200 V from VREF. The divider feeds a 1 MΩ resistor into a
-resistor-enhanced current-mode capacitor multiplier, which makes 50 pF of MIM act as a capacitor of
-several nF. The filtered node is the output pin VOUT, with no external part and no extra pin. A
-trim-mode pin bypasses the filter so that a tester sees the core directly during the production
-trim, and a power-up hold closes the same bypass for 2 to 4 ms after the supply comes up.
+microcontroller. A Kuijk bandgap core on a 1:24 PNP array with base-current compensation sets VREF
+near 1.22 V, and a 6-bit trim of its resistor string moves it in steps of about 2.3 mV. A
+two-stage Miller amplifier closes the core's loop, and a divider takes 1.200 V from VREF. The
+divider feeds a 1 MΩ resistor into a resistor-enhanced current-mode capacitor multiplier, which
+makes 50 pF of MIM act as a capacitor of several nF. The filtered node is the output pin VOUT,
+with no external part and no extra pin. A trim-mode pin bypasses the filter so that a tester sees
+the core directly during the production trim, and a power-up hold closes the same bypass for 2 to
+4 ms after the supply comes up.
 
 Every figure below was simulated in ngspice 45 on the sky130A kit. The core (bandgap, trim string
 and amplifier) is its drawn and extracted layout, capacitance only. The start-up, bias, filter and
@@ -144,8 +145,8 @@ chain from power-up in trim mode, released to normal mode at 0.5 ms ([D] chain).
 ![Layout](tupref_core.png)
 
 The drawn core, tupref_core (about 223 by 266 µm, 59,327 µm²): the 7×7 PNP block with Q1 in the
-centre of 24 units and a ring of dummies, the branch resistors interleaved with end dummies, the trim string in one row with its
-switches, and the amplifier with its common-centroid input quad.
+centre of 24 units and a ring of dummies, the branch resistors interleaved with end dummies, the
+trim string in one row with its switches, and the amplifier with its common-centroid input quad.
 
 
 ## Application notes
@@ -205,10 +206,11 @@ ends with fail set.
 Timing at a 1 MHz tester clock:
 
 - step_cycles: the transistor sweep of the model bench holds each code for 1 ms, because a bit
-  flip kicks VOUT by about 10 mV for tens of µs in trim mode (a 40 µs hold read the LSB 12 % low).
+  flip kicks VOUT by about 10 mV for tens of µs in trim mode (on the 1:8 core a 40 µs hold read
+  the LSB 12 % low).
   Use step_cycles = 1000.
-- wait_cycles: five time constants of the slowest pole, 6.0 Hz at the slow corner
-  (τ = 26.4 ms), so wait_cycles = 133,000.
+- wait_cycles: five time constants of the slowest pole, 5.98 Hz at the slow corner
+  (τ = 26.6 ms, [D] filter), so wait_cycles = 133,000.
 
 The sequencer's bench runs the procedure on the behavioural model with step_cycles = 100 (the
 model's trim mode has no settling of its own) and wait_cycles = 133,000. It passes every case:
