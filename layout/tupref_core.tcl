@@ -258,9 +258,13 @@ set vb_track [expr {$hop_a_top + 1.6}]
 set vtop_track [expr {$hop_a_top + 2.4}]
 set base1_track [expr {$vtop_track + 0.8}]
 set base24_track [expr {$vtop_track + 1.6}]
-proc hop {from to y_pad y_track} {
-    foreach x [list [branch_x $from] [branch_x $to]] {
-        vwire metal1 $x $y_pad $y_track 0.4
+# The far strip's pad may sit at another height (R2 is shorter than R1)
+proc hop {from to y_pad y_track {y_pad_to ""}} {
+    if {$y_pad_to eq ""} {
+        set y_pad_to $y_pad
+    }
+    foreach x [list [branch_x $from] [branch_x $to]] y [list $y_pad $y_pad_to] {
+        vwire metal1 $x $y $y_track 0.4
         via1 $x $y_track
     }
     hwire metal2 [branch_x $from] [branch_x $to] $y_track 0.4
@@ -282,11 +286,7 @@ pad_bar [branch_x 2] [branch_x 3] $branch_top 1.41
 pad_bar [branch_x 14] [branch_x 15] $branch_bottom 1.41
 pad_bar [branch_x 15] [branch_x 16] $r2_top 1.41
 pad_bar [branch_x 16] [branch_x 17] $branch_bottom 1.41
-foreach index {14 28} y_pad [list $r2_top $branch_top] {
-    vwire metal1 [branch_x $index] $y_pad $vb_track 0.4
-    via1 [branch_x $index] $vb_track
-}
-hwire metal2 [branch_x 14] [branch_x 28] $vb_track 0.4
+hop 14 28 $r2_top $vb_track $branch_top
 
 # R0 reaches vtop over its own track
 set x [expr {[branch_x 2.5]}]
