@@ -304,7 +304,8 @@ proc divider_x {index} {
     return [expr {$x_divider + $index * $pitch_narrow}]
 }
 resistor dummy_divider_0 0.35 $divider_length [divider_x 0] $y_strips
-resistor XRt 0.35 44 [divider_x 1] $y_strips
+set rt_length 44
+resistor XRt 0.35 $rt_length [divider_x 1] $y_strips
 set index 2
 for {set leg 1} {$leg <= 6} {incr leg} {
     for {set strip 1} {$strip <= 5} {incr strip} {
@@ -315,7 +316,7 @@ for {set leg 1} {$leg <= 6} {incr leg} {
 resistor dummy_divider_1 0.35 $divider_length [divider_x 32] $y_strips
 set divider_bottom [expr {$y_strips + 1.0825}]
 set divider_top [expr {$y_strips + $divider_length + 3.0775}]
-set rt_top [expr {$y_strips + 44 + 3.0775}]
+set rt_top [expr {$y_strips + $rt_length + 3.0775}]
 for {set index 1} {$index <= 31} {incr index 2} {
     pad_bar [divider_x $index] [divider_x [expr {$index + 1}]] $divider_bottom 0.35
 }
