@@ -38,7 +38,7 @@ datasheet, with its curves and application notes, is [doc/datasheet.md](doc/data
 
 ## Results
 
-The rows below come from the CI run of commit fae67f1 (`.ci/run` in a fresh clone with an empty HOME and CI=true, exit 0 in 1,261 s, about 21 minutes on 8 cores while a trim-seed run used three of them for the first 15 minutes). A second whole run on commit 34ef559 (after fae67f1: documents, curves, run records, one comment in the layout script and the line number in the PNP fault's patch) passed the same way in 932 s, about 16 minutes, on an otherwise idle machine, with the same figures in every row. After 34ef559 only documents changed. The core is simulated as its extracted layout (capacitance
+The rows below come from the CI run of commit fae67f1 (`.ci/run` in a fresh clone with an empty HOME and CI=true, exit 0 in 1,261 s, about 21 minutes on 8 cores while a trim-seed run used three of them for the first 15 minutes). A second whole run on commit 34ef559 (after fae67f1: documents, curves, run records, one comment in the layout script and the line number in the PNP fault's patch) passed the same way in 932 s, about 16 minutes, on an otherwise idle machine, with the same figures in every row. A third on commit b3178fc, after two changes to the layout script that leave its GDS identical (the shared hop helper and one length variable), passed the same way in 978 s with the same figures. After b3178fc only documents changed. The core is simulated as its extracted layout (capacitance
 only) in every row; the start-up, bias, filter and hold are schematics with estimated wire loads.
 Verdicts: `signoff/tupref.toml`, `signoff/tupref_core.toml` and `signoff/crossings.toml` each SIGNOFF PASS, with all four planted faults caught; 137 unit tests pass.
 
