@@ -136,22 +136,26 @@ set x_branch [expr {$x_trim + 27 * $pitch_wide}]
 set x_divider [expr {$x_branch + 34 * $pitch_wide}]
 
 # TRIM STRING
-# The 21 units of 3.07k lie in one row in string order between two dummies; R0 ends the row.
+# The 21 units of 3.07k lie in one row in string order between two dummies; R0 ends the row
+# between two dummies of its own length, the left one also the units' end dummy.
 set unit 12.10
+set r0_length 67.7
 proc trim_x {index} {
     global x_trim pitch_wide
     return [expr {$x_trim + $index * $pitch_wide}]
 }
 set index 0
 foreach name {dummy_trim_0 XRb0a XRb0b XRb0c XRb0d XRb1a XRb1b XRb2 XRb3a XRb3b XRb4a XRb4b XRb4c XRb4d
-        XRb5a XRb5b XRb5c XRb5d XRb5e XRb5f XRb5g XRb5h dummy_trim_1} {
+        XRb5a XRb5b XRb5c XRb5d XRb5e XRb5f XRb5g XRb5h} {
     resistor $name 1.41 $unit [trim_x $index] $y_strips
     incr index
 }
 set trim_bottom [expr {$y_strips + 1.0825}]
 set trim_top [expr {$y_strips + $unit + 3.0775}]
-resistor XR0 1.41 67.7 [trim_x 23] $y_strips
-set r0_top [expr {$y_strips + 67.7 + 3.0775}]
+resistor dummy_trim_1 1.41 $r0_length [trim_x 22] $y_strips
+resistor XR0 1.41 $r0_length [trim_x 23] $y_strips
+resistor dummy_trim_2 1.41 $r0_length [trim_x 24] $y_strips
+set r0_top [expr {$y_strips + $r0_length + 3.0775}]
 
 # parallel units share a bar, series units turn at alternate ends
 foreach {first last} {1 6  7 8  9 10  11 12  13 14  15 16  17 18  19 20  21 21  23 23} {
@@ -162,19 +166,27 @@ foreach {first last} {1 4  5 7  8 9  10 11  12 13  14 15  16 17  18 19  20 21} {
 }
 
 set trim_ring [list [expr {[trim_x 0] - 1.79}] [expr {$y_strips - 1.085}] \
-    [expr {[trim_x 23] + 1.79}] [expr {$r0_top + 2.15}]]
+    [expr {[trim_x 24] + 1.79}] [expr {$r0_top + 2.15}]]
 substrate_ring {*}$trim_ring
 
-# dummies to the ring
+# metal1 on the left, top and right sides, the top open where R0 leaves
 lassign $trim_ring ring_left ring_bottom ring_right ring_top
-ring_tap $ring_left $ring_bottom $ring_left [expr {$trim_top + 2}]
+set x_r0 [trim_x 23]
+ring_tap $ring_left $ring_bottom $ring_left $ring_top
+ring_tap $ring_left $ring_top [expr {$x_r0 - 0.75}] $ring_top
+ring_tap [expr {$x_r0 + 0.75}] $ring_top $ring_right $ring_top
+ring_tap $ring_right $ring_bottom $ring_right $ring_top
+# dummies to the ring
 foreach y [list $trim_bottom $trim_top] {
     rect metal1 $ring_left [expr {$y - 0.95}] [trim_x 0] [expr {$y + 0.95}]
 }
 set x [trim_x 22]
 ring_tap [expr {$x - 0.6}] $ring_bottom [expr {$x + 0.6}] $ring_bottom
 vwire metal1 $x $ring_bottom $trim_bottom 0.4
-vwire metal1 $x $trim_bottom $trim_top 0.4
+vwire metal1 $x $r0_top $ring_top 0.4
+foreach y [list $trim_bottom $r0_top] {
+    rect metal1 [trim_x 24] [expr {$y - 0.95}] $ring_right [expr {$y + 0.95}]
+}
 
 # TAP CHANNEL
 # Seven metal2 tracks under the string carry VREF and the taps to the switches below.
@@ -1102,10 +1114,11 @@ hwire metal2 $x_vss $pnp_left $y 0.4
 via1 $pnp_left $y
 set y [expr {$y_strips + 60.0}]
 via2 $x_vss $y
+lassign $trim_ring trim_ring_left - trim_ring_right
 lassign $branch_ring branch_left - branch_right
 lassign $divider_ring divider_left
 hwire metal2 $x_vss $divider_left $y 0.4
-foreach x [list $branch_left $branch_right $divider_left] {
+foreach x [list $trim_ring_left $trim_ring_right $branch_left $branch_right $divider_left] {
     via1 $x $y
 }
 set y_top [expr {max($bias_y, $second_top) + 1.5}]
