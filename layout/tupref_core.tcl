@@ -952,6 +952,14 @@ set pair_ring [list [expr {$well_left - 2.0}] [expr {$well_bottom - 2.0}] [expr 
     [expr {$well_top + 2.0}]]
 substrate_ring {*}$pair_ring
 lassign $pair_ring pair_ring_left pair_ring_bottom pair_ring_right pair_ring_top
+# metal1 on the left, bottom and right sides; the bottom meets the mirror ring's sides below
+ring_tap $pair_ring_left $pair_ring_bottom $pair_ring_left $pair_ring_top
+ring_tap $pair_ring_left $pair_ring_bottom $pair_ring_right $pair_ring_bottom
+ring_tap $pair_ring_right $pair_ring_bottom $pair_ring_right $pair_ring_top
+lassign $mirror_ring ring_left ring_bottom ring_right ring_top
+foreach x_ring [list $ring_left $ring_right] {
+    vwire metal1 $x_ring [expr {$ring_top - 0.5}] $pair_ring_bottom 0.26
+}
 
 # buses through the pair: down to the upper mirror row for the drains, and further for the inputs
 set first_exit [expr {$y_row_top + 0.4}]
@@ -1104,7 +1112,6 @@ rail_to $x_vdd [lindex [dict get $bias_units ring] 1] [expr {[lindex [dict get $
 rail_to $x_vss $second_top $second_right
 lassign $mirror_ring ring_left ring_bottom
 rail_to $x_vss [expr {$ring_bottom + 2.0}] $ring_left
-ring_tap $pair_ring_left [expr {$pair_ring_bottom + 1.0}] $pair_ring_left [expr {$pair_ring_bottom + 6.0}]
 rail_to $x_vss [expr {$pair_ring_bottom + 3.0}] $pair_ring_left
 # the resistor and PNP rings over metal2
 lassign $pnp_ring pnp_left pnp_bottom
