@@ -235,8 +235,10 @@ foreach index $r1b_strips {
     resistor XR1b_$count 1.41 $branch_length [branch_x $index] $y_strips
     incr count
 }
+# R2 is shorter than R1: raised by half the difference, it shares R1's centre in y too
+set r2_y [expr {$y_strips + ($branch_length - $r2_length) / 2.0}]
 foreach count {1 2 3 4} index {14 15 16 17} {
-    resistor XR2_$count 1.41 $r2_length [branch_x $index] $y_strips
+    resistor XR2_$count 1.41 $r2_length [branch_x $index] $r2_y
 }
 # the base resistors are R2's kind and width, 81.45 um long (19.0 kOhm), so they track R2 over
 # temperature and corners
@@ -246,7 +248,8 @@ resistor dummy_branch_0 1.41 $branch_length [branch_x 0] $y_strips
 resistor dummy_branch_1 1.41 $branch_length [branch_x 31] $y_strips
 set branch_bottom [expr {$y_strips + 1.0825}]
 set branch_top [expr {$y_strips + $branch_length + 3.0775}]
-set r2_top [expr {$y_strips + $r2_length + 3.0775}]
+set r2_bottom [expr {$r2_y + 1.0825}]
+set r2_top [expr {$r2_y + $r2_length + 3.0775}]
 set base_top [expr {$y_strips + $base_length + 3.0775}]
 
 set branch_ring [list [expr {[branch_x 0] - 1.79}] [expr {$y_strips - 1.085}] \
@@ -295,9 +298,9 @@ foreach strips [list $r1a_strips $r1b_strips] y_bottom [list $hop_a_bottom $hop_
 }
 pad_bar [branch_x 2] [branch_x 3] $branch_top 1.41
 # R2 from vb at the top of its first strip, turning at alternate ends, to emitter24 at the top
-pad_bar [branch_x 14] [branch_x 15] $branch_bottom 1.41
+pad_bar [branch_x 14] [branch_x 15] $r2_bottom 1.41
 pad_bar [branch_x 15] [branch_x 16] $r2_top 1.41
-pad_bar [branch_x 16] [branch_x 17] $branch_bottom 1.41
+pad_bar [branch_x 16] [branch_x 17] $r2_bottom 1.41
 hop 14 28 $r2_top $vb_track $branch_top
 
 # R0 reaches vtop over its own track
