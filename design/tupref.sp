@@ -8,7 +8,7 @@ xloop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE vre
 .subckt tupref_loop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE amp_out vref
 
 * BANDGAP LOOP
-xcore VDD VSS vref amp_out va bias_amp vtap TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] tupref_core
+xcore VDD VSS vref amp_out va bias_amp vtap TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] vb tupref_core
 xstartup VDD VSS vref va bias_amp tupref_startup
 
 * BIAS AND FILTER

@@ -972,14 +972,17 @@ foreach x [list $bus_first $bus_mirror] net {first mirror} top [list $first_exit
     via2 $x $y
 }
 vwire metal3 $bus_inp [expr {$va_top - 0.2}] $y_row_top 0.4
-vwire metal3 $bus_inn $vb_track $y_row_top 0.4
+vwire metal3 $bus_inn $r2_top $y_row_top 0.4
 # va from Q1 and vb from the branch resistors
 set y [expr {$va_top - 0.2}]
 via2 $x_va $y
 hwire metal2 $x_va $bus_inp $y 0.4
 via2 $bus_inp $y
-hwire metal2 [branch_x 28] $bus_inn $vb_track 0.4
-via2 $bus_inn $vb_track
+# vb is sensed on R2's top pad, off the path of R2's current from R1b, over R1's bodies on metal2
+set x [branch_x 14]
+via1 $x $r2_top 0.8 1.4
+hwire metal2 [expr {$x - 0.5}] [expr {$bus_inn + 0.5}] $r2_top 1.0
+via2 $bus_inn $r2_top 0.28 0.8
 
 # BIAS UNITS
 # Tail and load share one row of fingers: the first drain strip is the tail's two units, the
@@ -1153,6 +1156,9 @@ set x_right_edge [expr {$x_zero + 2.5}]
 hwire metal2 $vtap_x $x_right_edge $vtap_y 0.4
 pin vtap metal2 [expr {$x_right_edge - 0.3}] $vtap_y
 pin va metal3 $x_va [expr {$va_top - 1.5}]
+# vb's input bus goes on up to the top edge
+vwire metal3 $bus_inn $y_row_top $y_top 0.4
+pin vb metal3 $bus_inn [expr {$y_top - 0.3}]
 pin amp_out metal3 $x_out_riser [expr {$out_cap_y + 2.0}]
 pin bias_amp metal1 [expr {$x_bias_pin + 0.3}] $bias_y
 

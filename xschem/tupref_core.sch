@@ -143,6 +143,7 @@ C {iopin.sym} 40 1720 0 1 {name=p119 lab=vss}
 C {iopin.sym} 3200 100 0 1 {name=p55 lab=vref}
 C {iopin.sym} 7100 700 0 0 {name=p85 lab=amp_out}
 C {iopin.sym} 4600 1250 0 1 {name=p68 lab=va}
+C {iopin.sym} 4940 1020 0 0 {name=p89 lab=vb}
 C {iopin.sym} 7020 860 0 0 {name=p86 lab=bias_amp}
 C {iopin.sym} 7620 140 0 0 {name=p88 lab=vtap}
 C {iopin.sym} 2640 75 0 1 {name=p16 lab=trim[5]}
@@ -520,6 +521,7 @@ C {lab_pin.sym} 4860 940 0 0 {name=l79 lab=r1b_11}
 N 4840 980 4760 980 {}
 N 4860 1010 4860 1030 {}
 C {lab_pin.sym} 4860 1020 0 0 {name=l80 lab=vb}
+N 4860 1020 4940 1020 {}
 N 4860 1020 4860 1030 {}
 N 4840 1060 4760 1060 {}
 N 4860 1090 4860 1110 {}

@@ -8,7 +8,7 @@ spice_sym_def="** tupref_core is netlisted as a leaf cell of its own"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 280 {}
+B 4 -60 -10 60 300 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
 T {@name} -55 -45 0 0 0.2 0.2 {}
 L 7 -80 20 -60 20 {}
@@ -50,3 +50,6 @@ T {trim[1]} -55 235 0 0 0.15 0.15 {}
 L 7 -80 260 -60 260 {}
 B 5 -82.5 257.5 -77.5 262.5 {name=trim[0] dir=inout}
 T {trim[0]} -55 255 0 0 0.15 0.15 {}
+L 7 -80 280 -60 280 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=vb dir=inout}
+T {vb} -55 275 0 0 0.15 0.15 {}
