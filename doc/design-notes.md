@@ -175,6 +175,40 @@ run that made them; a scratch run is one outside the project's benches, on a blo
 - The extracted core carries 1.38 pF from amp_out to the substrate: the input pair's n-well,
   whose body is VREF. The schematic has no well capacitance; with the extracted core the margins
   at fast fall by about 0.8 degree and 0.1 dB (scratch stability run).
+- The review's finding B10 (design review, layout reading) found four loose ends in the drawn
+  core. Its figures of series metal come from Magic's resistance extraction of the core, before
+  (3cb2d4f) and after the repair: a scratch configuration with parasitics = "rc" run through
+  `signoff extract`, whose raw network of the vb net (extresist with simplify off) was solved by
+  hand for a unit current from R1b's end into R2's end. The configuration keeps "c". R2's head
+  contacts (poly contacts, li and mcon, 10.53 Ohm in that extraction) are left out of every
+  metal figure: the kit's res_high_po model carries its head resistance, as the PNP's carries its
+  emitter contacts.
+- The input pair's substrate ring and the trim string's ring reached vss through one short stub
+  each, so their far sides hung on about 9.6 kOhm of li. Both now carry metal1 on three sides:
+  the pair ring's left, bottom and right, the bottom also joined to the mirror ring's straps; the
+  trim ring's left, top (open where R0 rises) and right, each side on the vss metal2 line. From
+  the drawn widths at 0.125 Ohm/sq, the far corner is at most about 125 Ohm of metal1 from vss on
+  the pair ring and about 50 Ohm on the trim ring.
+- The amplifier took vb from the track that joins R1b's end to R2's top, 26 um along it from R2,
+  so that stretch carried R2's current and stood in series with R2 as the loop sees it: 31.0 Ohm
+  from R2's terminal, 20.4 Ohm of it metal (the review's estimate was 35 Ohm). vb is now sensed
+  on R2's top pad by a 1 um metal2 line to the input bus, off the current's path: 0.00 Ohm of
+  metal in series with R2. The sense line itself, from R2's pad to the input bus at the pair's
+  first gate strap, is 16.4 Ohm of metal (26.9 Ohm from R2's terminal), against 32.9 (43.4) on
+  the old route, below the 45 Ohm asked.
+- R2 (four strips of 61.09 um) started at R1's foot (81.95 um), so its centroid sat 10.43 um
+  below R1a's and R1b's. It now starts 10.43 um higher, half the difference in length: offset
+  0.00 um. In x all three share strip 15.5's centre, as before.
+- R0 (67.7 um) had a 12.1 um dummy on one side and the ring on the other. The dummy between the
+  units and R0 is now R0's length, and a second one of R0's length stands to its right; the trim
+  ring grew 1.89 um to the right, inside the core's bounding box, which is unchanged.
+- vb is now the core's last port, after trim[0], labelled on the input bus's metal3 at the top
+  edge, for the supervisor that will compare va and vb; xcore passes it out as vb.
+- lsb of the drawn core, extracted, after these repairs (`signoff run signoff/tupref_core.toml`
+  on 53ae533, SIGNOFF PASS): 2.30 mV at tt, 1.77 mV at slow and 2.93 mV at fast, the same to
+  three digits as the last CI run before the repair. In the macro with the extracted core
+  (`signoff sim signoff/tupref.toml codes --corner tt` on 53ae533) lsb is 2.30 mV at tt, VREF
+  1.1527 V at code 0 and 1.2977 V at code 63.
 
 ## Benches and measurement
 
