@@ -38,7 +38,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 700 0 0 {name=Mamp model=nfet_01v8 spicepref
 C {sky130_fd_pr/nfet_01v8.sym} 1920 700 0 0 {name=Mpk model=nfet_01v8 spiceprefix=X L=8 W=8 nf=1 mult=1 m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 800 0 0 {name=Mp1 model=nfet_01v8 spiceprefix=X L=20 W=21 nf=2 mult=1 m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 900 0 0 {name=Mp2 model=nfet_01v8 spiceprefix=X L=20 W=21 nf=2 mult=1 m=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2370 540 0 0 {name=Mpck model=nfet_01v8 spiceprefix=X L=8 W=4 nf=1 mult=1 m=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2370 540 0 0 {name=Mpck model=nfet_01v8 spiceprefix=X L=8 W=1 nf=1 mult=1 m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2370 620 0 0 {name=Mpc1 model=nfet_01v8 spiceprefix=X L=20 W=10.5 nf=1 mult=1 m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2370 700 0 0 {name=Mpc2 model=nfet_01v8 spiceprefix=X L=20 W=10.5 nf=1 mult=1 m=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 140 0 0 {name=Pamp model=pfet_01v8 spiceprefix=X L=4 W=2 nf=1 mult=1 m=1}
@@ -48,10 +48,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 1920 300 0 0 {name=Pr3 model=pfet_01v8 spiceprefi
 C {sky130_fd_pr/pfet_01v8.sym} 1920 200 0 0 {name=Pr4 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 0 {name=Pr5 model=pfet_01v8 spiceprefix=X L=20 W=40 nf=4 mult=1 m=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 600 0 0 {name=Dr model=pfet_01v8 spiceprefix=X L=4 W=16 nf=2 mult=1 m=1}
-C {sky130_fd_pr/res_high_po.sym} 2390 120 2 1 {name=Rx1 model=res_high_po spiceprefix=X W=0.35 L=500 mult=1 m=1}
-C {sky130_fd_pr/res_high_po.sym} 2390 200 2 1 {name=Rx2 model=res_high_po spiceprefix=X W=0.35 L=500 mult=1 m=1}
-C {sky130_fd_pr/res_high_po.sym} 2390 280 2 1 {name=Rx3 model=res_high_po spiceprefix=X W=0.35 L=500 mult=1 m=1}
-C {sky130_fd_pr/res_high_po.sym} 2390 360 2 1 {name=Rx4 model=res_high_po spiceprefix=X W=0.35 L=500 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 2390 120 2 1 {name=Rx1 model=res_high_po spiceprefix=X W=0.35 L=575 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 2390 200 2 1 {name=Rx2 model=res_high_po spiceprefix=X W=0.35 L=575 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 2390 280 2 1 {name=Rx3 model=res_high_po spiceprefix=X W=0.35 L=575 mult=1 m=1}
+C {sky130_fd_pr/res_high_po.sym} 2390 360 2 1 {name=Rx4 model=res_high_po spiceprefix=X W=0.35 L=575 mult=1 m=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2370 460 0 0 {name=Dpc model=pfet_01v8 spiceprefix=X L=4 W=8 nf=1 mult=1 m=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1470 140 0 0 {name=Pnc model=pfet_01v8 spiceprefix=X L=8 W=1 nf=1 mult=1 m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1470 240 0 0 {name=Mncd model=nfet_01v8 spiceprefix=X L=8 W=2 nf=1 mult=1 m=1}
@@ -142,17 +142,17 @@ N 1060 200 1060 670 {}
 C {lab_pin.sym} 1060 420 0 1 {name=l19 lab=bias_amp}
 T {0.2 uA diode, two
 mirror units} 590 780 0 0 0.18 0.18 {layer=4}
-T {0.5 uA in the
+T {0.44 uA in the
 amplifier unit} 1100 735 0 0 0.18 0.18 {layer=4}
 T {one amplifier unit at
-0.5 uA} 1205 115 0 0 0.18 0.18 {layer=4}
+0.44 uA} 1205 115 0 0 0.18 0.18 {layer=4}
 N 1060 200 1370 200 {}
 N 1370 200 1370 140 {}
 N 1370 140 1450 140 {}
 N 1490 140 1510 140 {}
 N 1510 140 1510 110 {}
 N 1510 110 1490 110 {}
-T {about 0.1 uA, an eighth of
+T {about 0.15 uA, a third of
 an amplifier unit} 1635 115 0 0 0.18 0.18 {layer=4}
 N 1490 110 1490 0 {}
 N 1490 170 1490 210 {}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 1880 850 0 0 {name=l34 lab=nref}
 N 1940 930 1940 1000 {}
 N 2070 700 2070 1000 {}
 N 2390 0 2390 90 {}
-T {0.47 MOhm strip, 4 for Rx} 2535 95 0 0 0.18 0.18 {layer=4}
+T {0.57 MOhm strip, 4 for Rx} 2535 95 0 0 0.18 0.18 {layer=4}
 N 2390 150 2390 170 {}
 C {lab_pin.sym} 2390 160 0 1 {name=l35 lab=rx1}
 T {Rx2 to Rx4: same strip} 2535 175 0 0 0.18 0.18 {layer=4}
@@ -256,7 +256,8 @@ N 2390 490 2390 510 {}
 N 2390 540 2520 540 {}
 N 2350 540 2330 540 {}
 C {lab_pin.sym} 2330 540 0 0 {name=l40 lab=bias_nc}
-T {cascode at the density of C1} 2535 515 0 0 0.18 0.18 {layer=4}
+T {cascode, W/L 1/8 so that it keeps 30
+mV above VDSAT at ss, -40 C, 1.62 V} 2535 515 0 0 0.18 0.18 {layer=4}
 N 2390 510 2720 510 {}
 N 2390 570 2390 590 {}
 C {lab_pin.sym} 2390 580 0 1 {name=l42 lab=pc_cascode}
@@ -295,6 +296,9 @@ of P1 under half of its cascode, so P1 and
 P2 copy 0.2 uA at their own source-drain
 voltage.} 1820 1040 0 0 0.2 0.2 {}
 T {The cascodes' sources sit 0.1 uA times Rx
-below vdd, about 0.2 V at every corner,
-since the current comes from VREF over the
-same resistor type.} 2270 1040 0 0 0.2 0.2 {}
+below vdd, 0.23 V at tt and 0.20 (cold) to
+0.25 V (hot) at the corners, since the
+current comes from VREF over the same
+resistor type. That keeps P1, P2 and Pr1 at
+least 64 mV above VDSAT, whose 83 mV at ff,
+105 C is the highest.} 2270 1040 0 0 0.2 0.2 {}
