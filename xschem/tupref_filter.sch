@@ -356,12 +356,12 @@ C {lab_pin.sym} 3390 1050 0 1 {name=l59 lab=vss}
 T {Rm short, minimum
 junctions for low
 leakage} 3260 1150 0 0 0.18 0.18 {layer=4}
-T {0.4 uA source at the edge of
-saturation, 8000 um2 for matching;
+T {0.4 uA source, 64 mV or more above
+VDSAT, 8000 um2 for matching;
 P12 to P15: stack elements} 2770 460 0 0 0.18 0.18 {layer=4}
 T {same as P1} 3750 480 0 0 0.18 0.18 {layer=4}
-T {cascode of P1, weak inversion, the
-pfet bin of lowest gds} 2770 570 0 0 0.18 0.18 {layer=4}
+T {cascode of P1, moderate inversion
+(gm/Id 18 /V), the pfet bin of lowest gds} 2770 570 0 0 0.18 0.18 {layer=4}
 T {cascode of P2, same
 as P1's} 3750 580 0 0 0.18 0.18 {layer=4}
 T {low-voltage cascode of the diode} 2770 690 0 0 0.18 0.18 {layer=4}
