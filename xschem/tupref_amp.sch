@@ -51,8 +51,8 @@ N 720 200 720 170 {}
 N 720 170 700 170 {}
 N 460 200 660 200 {}
 C {lab_wire.sym} 560 200 0 0 {name=l3 lab=bias}
-T {0.5 uA unit} 220 180 0 0 0.18 0.18 {layer=4}
-T {0.5 uA unit} 830 140 0 0 0.18 0.18 {layer=4}
+T {0.43 uA unit} 220 180 0 0 0.18 0.18 {layer=4}
+T {0.43 uA unit} 830 140 0 0 0.18 0.18 {layer=4}
 N 420 230 420 290 {}
 N 700 230 700 290 {}
 N 420 260 700 260 {}
@@ -102,8 +102,9 @@ C {lab_wire.sym} 1050 275 0 0 {name=l13 lab=zero}
 N 1050 200 1050 180 {}
 N 1030 320 1010 320 {}
 C {lab_pin.sym} 1010 320 0 0 {name=l14 lab=vss}
-T {nulling resistor, 69k,
-four times 1/gm of N3} 1010 400 0 0 0.18 0.18 {layer=4}
+T {nulling resistor, 69k, 4.7
+times 1/gm of N3 (3.5 fast,
+5.8 slow)} 1010 400 0 0 0.18 0.18 {layer=4}
 T {Miller capacitor, 3.4
 pF, crossover near 25
 kHz} 1150 270 0 0 0.18 0.18 {layer=4}
@@ -233,15 +234,16 @@ N 3860 70 3840 70 {}
 N 3840 130 3840 180 {}
 N 3800 100 3790 100 {}
 C {lab_pin.sym} 3790 100 0 0 {name=l32 lab=bias}
-T {3.4 uA, short for little
+T {3.5 uA, short for little
 capacitance on first} 1410 520 0 0 0.18 0.18 {layer=4}
-T {L1 to L17: seventeen bias units, 8.5 uA} 1410 220 0 0 0.18 0.18 {layer=4}
+T {L1 to L17: seventeen bias units, 7.4 uA} 1410 220 0 0 0.18 0.18 {layer=4}
 T {TAIL} 340 -50 0 0 0.3 0.3 {layer=8}
 T {INPUT PAIR AND MIRROR LOAD} 560 -50 0 0 0.3 0.3 {layer=8}
 T {COMPENSATION} 930 -50 0 0 0.3 0.3 {layer=8}
 T {SECOND STAGE} 1320 -50 0 0 0.3 0.3 {layer=8}
 T {Input pair: 3200 um2 each for 0.27 mV of pair offset, and W/L of 50
-keeps it in weak inversion, which saves the tail's headroom at the
+holds it at the weak edge of moderate inversion (gm/Id 20 /V at 0.43
+uA, 26 /V in weak inversion), which saves the tail's headroom at the
 slow corner. The body sits on the output, which is VREF: a body on vdd
 carries supply ripple through the large gate capacitance into va and
 vb, whose impedances differ (41 dB of supply rejection at 1 kHz), and
@@ -250,10 +252,13 @@ sources fall with VEB. On VREF the body is quiet, raises the threshold
 when hot and lowers it slightly when cold, where the tail needs the
 room.} 140 740 0 0 0.2 0.2 {}
 T {Mirror load: two 20 um gates in series, since the models stop at L =
-20 um. W/L of 0.64 holds VGS near 0.56 V when hot, so the pair keeps
-0.23 V of VSD at fs, 105 C, where the fast lvt pair's VSG is only 0.16
-V; 1020 um2 a side keeps the load's share of the offset small.} 140 900 0 0 0.2 0.2 {}
+20 um. W/L of 0.64 puts the stack's VGS at 0.58 V at tt and 0.52 to
+0.57 V at 105 C, so the pair keeps 0.23 V of VSD at fs, 105 C, where
+the fast lvt pair's VSG is only 0.16 V; 1020 um2 a side keeps the
+load's share of the offset small.} 140 900 0 0 0.2 0.2 {}
 T {Seventeen units: with thirteen, the stage's low gm left 8 dB of gain
-margin at the fast corner. The core takes up to 4.3 uA when hot. N3
-has the mirror's VGS at its current, so both drains of the pair sit at
-one voltage at every corner and temperature.} 1320 740 0 0 0.2 0.2 {}
+margin at the fast corner. They give 7.4 uA at tt and 8.7 uA at fast,
+of which VREF's load takes 3.9 and 5.3 uA and N3 the rest, 2.7 to 3.5
+uA over the corners. There N3's VGS is within 13 mV of the mirror's, so
+the pair's drains sit within 13 mV of each other (+9 mV at slow, -12
+mV at fast).} 1320 740 0 0 0.2 0.2 {}
