@@ -113,6 +113,23 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   seeds (trim bench, tt, first seeds of a 200-seed run). The extracted core's runs print none. The
   long runs therefore simulate the extracted core, as CI does; the cause in the stepping is not
   yet found.
+- P1, P2 and their replica Pr1 sat 34 to 60 mV of VSD above VDSAT, least when hot (headroom
+  bench: at ff, 105 C, 1.62 V, passives low, P21 33.9, P11 34.6 and Pr1 37.5 mV; 34.5 mV at fast,
+  37.9 mV at ss, 105 C, 1.62 V). Cause: the stack's drop is 0.1 uA times Rx, 0.17 to 0.22 V over the corners, while
+  VDSAT of the drain-end device rises from 53 mV cold to 83 mV hot; PSRR there was 71.2 dB (psrr
+  bench), and falls to 64.4 dB if the stack enters triode (design review, third round, B9).
+  Rx's four strips went from 500 to 575 um (573 kOhm each at tt), which puts 0.20 V (cold) to
+  0.25 V (hot) across the stack. The lower bias_pc takes VDS from the sink's cascode Mpck at ss,
+  -40 C, 1.62 V, passives low, where it had 31.9 mV above VDSAT: Mpck went from W = 4 to 1 um (L =
+  8 um), which moves VDS from Mpc1 to Mpck and leaves them 29.6 and 60.3 mV there (54.7 mV for
+  Mpc1 at slow). The design review's sizes, 562.5 um and W = 1.5 um, gave 59.6 mV on P21 at ff,
+  105 C, 1.62 V and 21.1 mV on Mpck at ss, -40 C, 1.62 V. Now the smallest margin of P11, P21,
+  Pr1 and their cascodes is 64.2 mV (that crossing), 65.0 at fast, 75.9 at tt and 80.5 at slow
+  (headroom bench, rows p_headroom in the sign-off and crossing configurations). PSRR at 1 kHz:
+  ff hot low 71.2 to 73.2 dB, ss hot low 73.6 to 75.6 dB, ss cold low 82.0 to 81.0 dB (crossing
+  psrr runs); tt 92.4 to 102.1, slow 87.1 to 86.1, fast 85.3 to 90.6 dB. Noise and the filter's
+  corner frequency moved by less than 0.05 uV and 0.06 Hz (noise and filter benches, tt, slow,
+  fast).
 
 ## Core and amplifier
 
