@@ -1,4 +1,4 @@
-CELLS   := tupref_rm tupref_core tupref_startup tupref_bias tupref_filter tupref_hold
+CELLS   := tupref_rm tupref_core tupref_startup tupref_bias tupref_filter tupref_supervisor
 # Netlisted inside their parent cell rather than on their own
 CHILDREN := tupref_amp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -22,7 +22,11 @@ vmode mode_src 0 pwl(0 0 1u 0 1.001u {vdig} 500u {vdig} 500.001u 0)
 rmode mode_src TRIM_MODE 1k
 
 * DEVICE AND LOAD
-xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
+* ENABLED THROUGH 1 KOHM, READY LOADED
+ven en_src 0 {vdig}
+ren en_src EN 1k
+cready READY 0 20f
+xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE EN READY tupref
 cload VOUT 0 2p
 
 * Trapezoidal integration rings from step to step after a logic edge

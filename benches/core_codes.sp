@@ -3,7 +3,7 @@
 .include $ROOT/build/xschem/tupref_startup.spice
 .include $ROOT/build/xschem/tupref_bias.spice
 .include $ROOT/build/xschem/tupref_filter.spice
-.include $ROOT/build/xschem/tupref_hold.spice
+.include $ROOT/build/xschem/tupref_supervisor.spice
 .include $ROOT/build/sim/tupref_rm.sp
 .include $ROOT/design/tupref.sp
 .include $ROOT/benches/trim_dut.sp

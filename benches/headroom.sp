@@ -4,7 +4,11 @@
 vsupply VDD 0 {vdd}
 vmode mode_src 0 0
 rmode mode_src TRIM_MODE 1k
-xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
+* ENABLED THROUGH 1 KOHM, READY LOADED
+ven en_src 0 {vdig}
+ren en_src EN 1k
+cready READY 0 20f
+xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE EN READY tupref
 cload VOUT 0 2p
 .nodeset v(xdut.vref)=1.2
 .control
@@ -46,15 +50,15 @@ if dr < worst
 end
 
 * NORMAL MODE ONLY
-* The figure stands only for a settled loop with the filter in use: the hold released and VOUT
+* The figure stands only for a settled loop with the filter in use: the supervisor's bypass released and VOUT
 * near 1.2 V. Otherwise nothing is printed under its name, and the run fails.
 let vout_v = v(VOUT)
-let hold_v = v(xdut.xloop.hold)
+let hold_v = v(xdut.xloop.hold_rm)
 echo "vout_v = $&vout_v"
 if abs(vout_v - 1.2) < 0.06 & hold_v < 0.2
   echo "p_margin_mv = $&worst"
 else
-  echo "headroom: operating point not in normal mode (vout $&vout_v V, hold $&hold_v V)"
+  echo "headroom: operating point not in normal mode (vout $&vout_v V, hold_rm $&hold_v V)"
 end
 .endc
 .end

@@ -12,7 +12,11 @@ rtrim2 trim_src2 TRIM[2] 1k
 rtrim3 trim_src3 TRIM[3] 1k
 rtrim4 trim_src4 TRIM[4] 1k
 rtrim5 trim_src5 TRIM[5] 1k
-xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE vref vref tupref_loop
+* ENABLED THROUGH 1 KOHM, READY LOADED
+ven en_src 0 {vdig}
+ren en_src EN 1k
+cready READY 0 20f
+xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE EN READY vref vref tupref_loop
 cload VOUT 0 2p
 iinject 0 vref dc 0 ac 0
 .nodeset v(vref)=1.2

@@ -1,56 +1,72 @@
 * Tupref 1.2 V reference macro
-.subckt tupref VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE
-xloop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE vref vref tupref_loop
+.subckt tupref VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE EN READY
+xloop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE EN READY vref vref
++ tupref_loop
 .ends
 
 * The amplifier's output has a port of its own, apart from VREF, so that the stability and filter
 * benches can reach the loop. The macro ties both ports to one net.
-.subckt tupref_loop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE amp_out vref
+.subckt tupref_loop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE EN READY
++ amp_out vref
+
+* SUPERVISOR AND POWER SWITCH
+* Every block but the supervisor's enable input and READY driver runs from vdd_sw, which the
+* supervisor's PMOS switch opens while EN is low.
+xsupervisor VDD VSS EN READY vdd_sw VOUT vref va released bias_amp supply_tap vref_held hold_tg
++ hold_rm tupref_supervisor
 
 * BANDGAP LOOP
-xcore VDD VSS vref amp_out va bias_amp vtap TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] vb tupref_core
-xstartup VDD VSS vref va bias_amp tupref_startup
+xcore vdd_sw VSS vref amp_out va bias_amp vtap TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] vb
++ tupref_core
+xstartup vdd_sw VSS vref va bias_amp released tupref_startup
 
 * BIAS AND FILTER
-xbias VDD VSS vref bias_amp bias_p bias_pc bias_nc tupref_bias
-xfilter VDD VSS vtap VOUT TRIM_MODE hold bias_p bias_pc bias_nc gate1 gate2 bias_p_filtered
-+ bias_pc_filtered tupref_filter
+xbias vdd_sw VSS vref bias_amp bias_p bias_pc bias_nc tupref_bias
+xfilter vdd_sw VSS vtap VOUT TRIM_MODE hold_tg hold_rm bias_p bias_pc bias_nc gate1 gate2
++ bias_p_filtered bias_pc_filtered tupref_filter
 
-* POWER-UP HOLD
-* Keeps the filter bypassed, as in trim mode, for about 3 ms after power-up, until the bias lines
-* have settled.
-xhold VDD VSS timer hold tupref_hold
-
-* FILTER RESISTORS OF res_xhigh_po
-* Rm (two cells, 48 MOhm), the two 48 MOhm bias-line resistors and the hold's 72 MOhm timer
-* resistor are tupref_rm cells at this level rather than inside their cells: simulation replaces
-* each leaf cell by its own netlist, and Rm's netlist is the one that makes its thermal noise and
-* temperature coefficient. The bias-line resistors sit over an n-well on VDD, so their capacitance
-* holds the lines on VDD; the timer's sit on the substrate, so that a fast supply edge does not
-* lift the timer.
+* RESISTORS OF res_xhigh_po
+* Rm (two cells, 48 MOhm), the two 48 MOhm bias-line resistors, the supervisor's supply divider
+* (nine cells) and its VREF hold are tupref_rm cells at this level rather than inside their
+* cells: simulation replaces each leaf cell by its own netlist, and Rm's netlist is the one that
+* makes its thermal noise and temperature coefficient. The bias-line resistors and the divider
+* sit over an n-well on vdd_sw: the bias lines then follow the supply that P1 and P2 sit on, and
+* the divider's tap follows a fast supply dip at once instead of through its own 216 MOhm.
 xrm1 gate2 gate_middle VSS tupref_rm
 xrm2 gate_middle gate1 VSS tupref_rm
-xrp1 bias_p bias_p_middle VDD tupref_rm
-xrp2 bias_p_middle bias_p_filtered VDD tupref_rm
-xrc1 bias_pc bias_pc_middle VDD tupref_rm
-xrc2 bias_pc_middle bias_pc_filtered VDD tupref_rm
-xrt1 VDD timer_upper VSS tupref_rm
-xrt2 timer_upper timer_lower VSS tupref_rm
-xrt3 timer_lower timer VSS tupref_rm
+xrp1 bias_p bias_p_middle vdd_sw tupref_rm
+xrp2 bias_p_middle bias_p_filtered vdd_sw tupref_rm
+xrc1 bias_pc bias_pc_middle vdd_sw tupref_rm
+xrc2 bias_pc_middle bias_pc_filtered vdd_sw tupref_rm
+* Supply divider, 7/9 of vdd_sw at the tap: the supply is good above about 1.57 V
+xrs1 vdd_sw supply1 vdd_sw tupref_rm
+xrs2 supply1 supply_tap vdd_sw tupref_rm
+xrs3 supply_tap supply3 vdd_sw tupref_rm
+xrs4 supply3 supply4 vdd_sw tupref_rm
+xrs5 supply4 supply5 vdd_sw tupref_rm
+xrs6 supply5 supply6 vdd_sw tupref_rm
+xrs7 supply6 supply7 vdd_sw tupref_rm
+xrs8 supply7 supply8 vdd_sw tupref_rm
+xrs9 supply8 VSS vdd_sw tupref_rm
+xrh vref vref_held VSS tupref_rm
 
 * ESTIMATED WIRE LOADS
 * Routing between the blocks, about 0.1 fF/um of met1 and met2 over the estimated run lengths.
-* Wires inside the drawn core come from its extraction; va here is only its run to the start-up.
+* Wires inside the drawn core come from its extraction; va here is only its run to the start-up
+* and the supervisor.
 cw_vref vref VSS 60f
-cw_va va VSS 10f
+cw_va va VSS 20f
 cw_vtap vtap VSS 20f
-cw_bias_amp bias_amp VSS 30f
+cw_bias_amp bias_amp VSS 40f
 cw_bias_p bias_p VSS 30f
 cw_bias_pc bias_pc VSS 30f
 cw_bias_nc bias_nc VSS 30f
 cw_vout VOUT VSS 20f
-cw_hold hold VSS 20f
-cw_timer timer VSS 10f
+cw_hold_tg hold_tg VSS 20f
+cw_hold_rm hold_rm VSS 20f
+cw_released released VSS 20f
+cw_supply_tap supply_tap VSS 10f
+cw_vdd_sw vdd_sw VSS 200f
 * Bottom plate of Cs (met3, about 25,000 um^2) to substrate, about 0.02 fF/um^2; it sits on VOUT.
 cw_cs_bottom VOUT VSS 0.5p
 .ends

@@ -11,7 +11,7 @@ C {iopin.sym} 40 1500 0 1 {name=p2 lab=vss}
 C {iopin.sym} 1070 150 0 1 {name=p11 lab=vin}
 C {iopin.sym} 4320 650 0 0 {name=p62 lab=vout}
 C {iopin.sym} 40 150 0 1 {name=p5 lab=trim_mode}
-C {iopin.sym} 40 250 0 1 {name=p6 lab=hold}
+C {iopin.sym} 40 250 0 1 {name=p6 lab=hold_tg}
 C {iopin.sym} 1900 250 0 1 {name=p21 lab=bias_p}
 C {iopin.sym} 1900 560 0 1 {name=p25 lab=bias_pc}
 C {iopin.sym} 1900 1300 0 1 {name=p29 lab=bias_nc}
@@ -102,7 +102,7 @@ N 40 250 260 250 {}
 N 260 420 240 420 {}
 C {lab_pin.sym} 240 420 0 0 {name=l7 lab=trim_mode}
 N 580 420 600 420 {}
-C {lab_pin.sym} 600 420 0 1 {name=l8 lab=hold}
+C {lab_pin.sym} 600 420 0 1 {name=l8 lab=hold_tg}
 N 800 220 800 0 {}
 N 800 250 820 250 {}
 N 820 250 820 220 {}
@@ -119,7 +119,7 @@ N 540 330 740 330 {}
 C {lab_wire.sym} 650 330 0 0 {name=l9 lab=trim_bar}
 N 800 330 880 330 {}
 C {lab_pin.sym} 880 330 0 1 {name=l10 lab=trim}
-T {NOR of trim_mode and hold,
+T {NOR of trim_mode and hold_tg,
 series pair at twice the width} 90 40 0 0 0.18 0.18 {layer=4}
 T {series pair} 120 270 0 0 0.18 0.18 {layer=4}
 T {NOR pull-down, slow
@@ -172,7 +172,7 @@ N 2100 280 2100 250 {}
 N 2100 340 2100 380 {}
 N 2100 380 2350 380 {}
 N 2060 310 2040 310 {}
-C {lab_pin.sym} 2040 310 0 0 {name=l23 lab=trim}
+C {lab_pin.sym} 2040 310 0 0 {name=l23 lab=rm_on}
 N 2100 310 2140 310 {}
 C {lab_pin.sym} 2140 310 0 1 {name=l24 lab=vss}
 T {6 pF to vdd on the
@@ -185,7 +185,7 @@ N 2100 590 2100 560 {}
 N 2100 650 2100 700 {}
 N 2100 700 2540 700 {}
 N 2060 620 2040 620 {}
-C {lab_pin.sym} 2040 620 0 0 {name=l26 lab=trim}
+C {lab_pin.sym} 2040 620 0 0 {name=l26 lab=rm_on}
 N 2100 620 2140 620 {}
 C {lab_pin.sym} 2140 620 0 1 {name=l27 lab=vss}
 N 2300 700 2300 740 {}
@@ -350,7 +350,7 @@ N 3350 1000 3450 1000 {}
 N 3350 1080 3350 1100 {}
 N 3350 1100 3250 1100 {}
 N 3310 1050 3300 1050 {}
-C {lab_pin.sym} 3300 1050 0 0 {name=l58 lab=trim}
+C {lab_pin.sym} 3300 1050 0 0 {name=l58 lab=rm_on}
 N 3350 1050 3390 1050 {}
 C {lab_pin.sym} 3390 1050 0 1 {name=l59 lab=vss}
 T {Rm short, minimum
@@ -414,10 +414,13 @@ T {SERIES RESISTOR AND BYPASS} 1030 -50 0 0 0.3 0.3 {layer=8}
 T {BIAS LINE FILTERS} 1900 -50 0 0 0.3 0.3 {layer=8}
 T {MULTIPLIER} 3050 -50 0 0 0.3 0.3 {layer=8}
 T {OUTPUT CAPACITOR} 4100 -50 0 0 0.3 0.3 {layer=8}
-T {The bypass closes in trim mode and while
-the power-up hold runs.} 100 1540 0 0 0.2 0.2 {}
+T {The TG closes in trim mode and while the supervisor
+holds hold_tg high. The Rm and bias-line switches close
+in trim mode and while hold_rm is high, which the
+supervisor releases at least 2 ms after hold_tg, so that
+VOUT reaches its final value behind 2 Cs and 1/gm2 first.} 100 1540 0 0 0.2 0.2 {}
 T {The bias-line filters take milliseconds to settle from
-power-up. Shorted in trim mode and during the power-up hold,
+power-up. Shorted in trim mode and while hold_rm is high,
 they settle with the rest, so the multiplier leaves the
 bypass at its equilibrium.} 1900 1670 0 0 0.2 0.2 {}
 T {P1 and P2 share their gate noise, which cancels at VOUT only
@@ -430,3 +433,59 @@ T {Above the multiplier zero VOUT sees about
 150 kOhm, which passes VREF's white noise at
 about -17 dB. 40 pF of gate puts a pole near
 25 kHz on that floor.} 4100 1540 0 0 0.2 0.2 {}
+C {iopin.sym} 40 2050 0 1 {name=p70 lab=hold_rm}
+T {NOR of trim_mode and hold_rm for the Rm and
+bias-line switches, sized as the one above} 90 1860 0 0 0.18 0.18 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 280 1950 0 0 {name=Jap1 model=pfet_01v8 spiceprefix=X L=0.5 W=0.84 nf=1 mult=1 m=1}
+N 300 1920 300 1900 {}
+C {lab_pin.sym} 300 1900 0 1 {name=l901 lab=vdd}
+N 300 1980 300 2000 {}
+C {lab_pin.sym} 300 2000 0 1 {name=l902 lab=rm_stack}
+N 260 1950 240 1950 {}
+C {lab_pin.sym} 240 1950 0 0 {name=l903 lab=trim_mode}
+N 300 1950 320 1950 {}
+C {lab_pin.sym} 320 1950 0 1 {name=l904 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 280 2050 0 0 {name=Jap2 model=pfet_01v8 spiceprefix=X L=0.5 W=0.84 nf=1 mult=1 m=1}
+N 300 2020 300 2000 {}
+N 300 2080 300 2100 {}
+C {lab_pin.sym} 300 2100 0 1 {name=l906 lab=rm_bar}
+N 260 2050 240 2050 {}
+C {lab_pin.sym} 240 2050 0 0 {name=l907 lab=hold_rm}
+N 300 2050 320 2050 {}
+C {lab_pin.sym} 320 2050 0 1 {name=l908 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 280 2220 0 0 {name=Jan1 model=nfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
+N 300 2190 300 2170 {}
+C {lab_pin.sym} 300 2170 0 1 {name=l909 lab=rm_bar}
+N 300 2250 300 2270 {}
+C {lab_pin.sym} 300 2270 0 1 {name=l910 lab=vss}
+N 260 2220 240 2220 {}
+C {lab_pin.sym} 240 2220 0 0 {name=l911 lab=trim_mode}
+N 300 2220 320 2220 {}
+C {lab_pin.sym} 320 2220 0 1 {name=l912 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 2220 0 0 {name=Jan2 model=nfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
+N 580 2190 580 2170 {}
+C {lab_pin.sym} 580 2170 0 1 {name=l913 lab=rm_bar}
+N 580 2250 580 2270 {}
+C {lab_pin.sym} 580 2270 0 1 {name=l914 lab=vss}
+N 540 2220 520 2220 {}
+C {lab_pin.sym} 520 2220 0 0 {name=l915 lab=hold_rm}
+N 580 2220 600 2220 {}
+C {lab_pin.sym} 600 2220 0 1 {name=l916 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2050 0 0 {name=Jbp model=pfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
+N 800 2020 800 2000 {}
+C {lab_pin.sym} 800 2000 0 1 {name=l917 lab=vdd}
+N 800 2080 800 2100 {}
+C {lab_pin.sym} 800 2100 0 1 {name=l918 lab=rm_on}
+N 760 2050 740 2050 {}
+C {lab_pin.sym} 740 2050 0 0 {name=l919 lab=rm_bar}
+N 800 2050 820 2050 {}
+C {lab_pin.sym} 820 2050 0 1 {name=l920 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2220 0 0 {name=Jbn model=nfet_01v8 spiceprefix=X L=0.5 W=0.42 nf=1 mult=1 m=1}
+N 800 2190 800 2170 {}
+C {lab_pin.sym} 800 2170 0 1 {name=l921 lab=rm_on}
+N 800 2250 800 2270 {}
+C {lab_pin.sym} 800 2270 0 1 {name=l922 lab=vss}
+N 760 2220 740 2220 {}
+C {lab_pin.sym} 740 2220 0 0 {name=l923 lab=rm_bar}
+N 800 2220 820 2220 {}
+C {lab_pin.sym} 820 2220 0 1 {name=l924 lab=vss}

@@ -8,7 +8,7 @@ spice_sym_def="** tupref_filter is netlisted as a leaf cell of its own"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 280 {}
+B 4 -60 -10 60 300 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
 T {@name} -55 -45 0 0 0.2 0.2 {}
 L 7 -80 20 -60 20 {}
@@ -27,26 +27,29 @@ L 7 -80 100 -60 100 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=trim_mode dir=inout}
 T {trim_mode} -55 95 0 0 0.15 0.15 {}
 L 7 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=hold dir=inout}
-T {hold} -55 115 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=hold_tg dir=inout}
+T {hold_tg} -55 115 0 0 0.15 0.15 {}
 L 7 -80 140 -60 140 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=bias_p dir=inout}
-T {bias_p} -55 135 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=hold_rm dir=inout}
+T {hold_rm} -55 135 0 0 0.15 0.15 {}
 L 7 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=bias_pc dir=inout}
-T {bias_pc} -55 155 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=bias_p dir=inout}
+T {bias_p} -55 155 0 0 0.15 0.15 {}
 L 7 -80 180 -60 180 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=bias_nc dir=inout}
-T {bias_nc} -55 175 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=bias_pc dir=inout}
+T {bias_pc} -55 175 0 0 0.15 0.15 {}
 L 7 -80 200 -60 200 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=gate1 dir=inout}
-T {gate1} -55 195 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=bias_nc dir=inout}
+T {bias_nc} -55 195 0 0 0.15 0.15 {}
 L 7 -80 220 -60 220 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=gate2 dir=inout}
-T {gate2} -55 215 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=gate1 dir=inout}
+T {gate1} -55 215 0 0 0.15 0.15 {}
 L 7 -80 240 -60 240 {}
-B 5 -82.5 237.5 -77.5 242.5 {name=bias_p_filtered dir=inout}
-T {bias_p_filtered} -55 235 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=gate2 dir=inout}
+T {gate2} -55 235 0 0 0.15 0.15 {}
 L 7 -80 260 -60 260 {}
-B 5 -82.5 257.5 -77.5 262.5 {name=bias_pc_filtered dir=inout}
-T {bias_pc_filtered} -55 255 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=bias_p_filtered dir=inout}
+T {bias_p_filtered} -55 255 0 0 0.15 0.15 {}
+L 7 -80 280 -60 280 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=bias_pc_filtered dir=inout}
+T {bias_pc_filtered} -55 275 0 0 0.15 0.15 {}

@@ -104,7 +104,7 @@ N 1560 -150 1540 -150 {}
 N 1220 -40 1440 -40 {}
 N 1440 -40 1440 -120 {}
 N 1440 -120 1500 -120 {}
-C {lab_wire.sym} 1380 -40 0 0 {name=l10 lab=tiltp}
+C {lab_wire.sym} 1380 -40 0 0 {name=l10 lab=released}
 N 1540 -90 1540 -40 {}
 N 1540 -40 1660 -40 {}
 T {tens of nA into va, a few mV
@@ -167,3 +167,6 @@ T {Releases once VREF passes about 0.6 V (0.55 to 0.66 V
 over the corners), some 0.1 V above the level where the
 bias from VREF sustains the amplifier, so the amplifier
 leaves the kick with enough current to slew.} 1800 460 0 0 0.2 0.2 {}
+C {iopin.sym} 1380 -200 0 0 {name=p15 lab=released}
+T {released: high once the start-up has let go of
+va, at full levels, for the supervisor's core good} 1400 -260 0 0 0.18 0.18 {layer=4}

@@ -8,7 +8,7 @@ spice_sym_def="** tupref_startup is netlisted as a leaf cell of its own"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 120 {}
+B 4 -60 -10 60 140 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
 T {@name} -55 -45 0 0 0.2 0.2 {}
 L 7 -80 20 -60 20 {}
@@ -26,3 +26,6 @@ T {va} -55 75 0 0 0.15 0.15 {}
 L 7 -80 100 -60 100 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=bias dir=inout}
 T {bias} -55 95 0 0 0.15 0.15 {}
+L 7 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=released dir=inout}
+T {released} -55 115 0 0 0.15 0.15 {}

@@ -1,25 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-spice_sym_def="** tupref_hold is netlisted as a leaf cell of its own"
-}
-V {}
-S {}
-E {}
-B 4 -60 -10 60 100 {}
-T {@symname} -55 -30 0 0 0.25 0.25 {}
-T {@name} -55 -45 0 0 0.2 0.2 {}
-L 7 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
-T {vdd} -55 15 0 0 0.15 0.15 {}
-L 7 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
-T {vss} -55 35 0 0 0.15 0.15 {}
-L 7 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=timer dir=inout}
-T {timer} -55 55 0 0 0.15 0.15 {}
-L 7 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=hold dir=inout}
-T {hold} -55 75 0 0 0.15 0.15 {}
