@@ -376,6 +376,22 @@ class SettleBandTest(unittest.TestCase):
         times, values = self.rising()
         self.assertEqual(measure.settle_time_band(times, values, 30e-3, 1e-3), 0.0)
 
+    def test_given_final(self):
+        # The run stops at 8 tau, 0.4 mV short of 1.2 V: against 1.2 V the 1 mV band is left at
+        # tau*ln(1200), against the last point at tau*ln(1.2/1.4m), 0.34 tau earlier.
+        times, values = self.rising(stop=8)
+        result = measure.settle_time_band(times, values, 0.0, 1e-3, final=1.2)
+        self.assertAlmostEqual(result / (self.TAU * math.log(1200.0)), 1.0, delta=1e-3)
+        last = self.TAU * math.log(1.2 / (1e-3 + 1.2 * math.exp(-8)))
+        self.assertAlmostEqual(measure.settle_time_band(times, values, 0.0, 1e-3) / last, 1.0, delta=1e-3)
+
+    def test_given_final_must_be_reached(self):
+        times, values = self.rising(stop=4)
+        for final in (1.2, 1.25, float("nan"), "1.2"):
+            with self.assertRaises(ValueError):
+                measure.settle_time_band(times, values, 0.0, 1e-3, final=final)
+
+
     def test_garbled(self):
         times, values = self.rising(count=11)
         for bad in ([], [0.0], values[:-1], values[:5] + [float("nan")] + values[6:], ["x"] * 11, None):
@@ -432,6 +448,14 @@ class OvershootTest(unittest.TestCase):
         times = [10e-3 * index / 20000 for index in range(20001)]
         self.assertAlmostEqual(measure.overshoot(times, bumps(times, 5e-3, 3e-3), 4e-3), 3e-3, delta=1e-9)
 
+    def test_given_final(self):
+        times = [10e-3 * index / 20000 for index in range(20001)]
+        values = bumps(times, 5e-3, 3e-3)
+        self.assertAlmostEqual(measure.overshoot(times, values, 0.0, final=1.198), 7e-3, delta=1e-9)
+        self.assertAlmostEqual(measure.overshoot(times, values, 0.0, final=1.202), 3e-3, delta=1e-9)
+        with self.assertRaises(ValueError):
+            measure.overshoot(times, values, 0.0, final=float("inf"))
+
     def test_never_negative(self):
         times = [10e-3 * index / 1000 for index in range(1001)]
         rising = [1.2 * (1 - math.exp(-time / 1e-3)) for time in times]
@@ -449,6 +473,255 @@ class OvershootTest(unittest.TestCase):
                 measure.overshoot(times, values, t0)
         with self.assertRaises(ValueError):
             measure.overshoot([0.0] * 11, values, 0.0)
+
+
+# SETTLED VALUE
+
+def tail_times(stop=40e-3):
+    """Samples 5 us apart to 2 ms, then 40 us apart, as a transient with a larger step on its tail."""
+    times = [index * 5e-6 for index in range(400)]
+    times += [2e-3 + index * 40e-6 for index in range(int(round((stop - 2e-3) / 40e-6)) + 1)]
+    return times
+
+
+class SettledValueTest(unittest.TestCase):
+    TAU = 30e-3
+    FINAL = 1.2
+
+    def tail(self, step, tau=None, stop=40e-3):
+        times = tail_times(stop)
+        return times, [self.FINAL + step * math.exp(-time / (tau or self.TAU)) for time in times]
+
+    def test_known_answer(self):
+        # 0.8 mV decaying with 30 ms: the last point is still 0.21 mV off, the fit lands on 1.2 V.
+        times, values = self.tail(0.8e-3)
+        self.assertGreater(values[-1] - self.FINAL, 0.2e-3)
+        self.assertAlmostEqual(measure.settled_value(times, values, 20e-3, 1e-3), self.FINAL, delta=2e-6)
+
+    def test_falling_tail(self):
+        times, values = self.tail(-0.8e-3)
+        self.assertAlmostEqual(measure.settled_value(times, values, 20e-3, 1e-3), self.FINAL, delta=2e-6)
+
+    def test_other_steps_and_time_constants(self):
+        for step, tau in ((1.6e-3, self.TAU), (0.8e-3, 1.5 * self.TAU), (0.8e-3, self.TAU / 2)):
+            times, values = self.tail(step, tau)
+            self.assertAlmostEqual(measure.settled_value(times, values, 20e-3, 1e-3), self.FINAL, delta=4e-6)
+
+    def test_any_order(self):
+        times, values = self.tail(0.8e-3)
+        forward = measure.settled_value(times, values, 20e-3, 1e-3)
+        for order_times, order_values in reorderings(times, values):
+            self.assertAlmostEqual(measure.settled_value(order_times, order_values, 20e-3, 1e-3), forward,
+                                   delta=1e-12)
+
+    def test_flat_tail_is_its_last_point(self):
+        times = tail_times()
+        values = [self.FINAL + 20e-6 * math.sin(2 * math.pi * time / 7e-3) for time in times]
+        self.assertEqual(measure.settled_value(times, values, 20e-3, 1e-3), values[-1])
+
+    def test_only_the_tail_counts(self):
+        # A 50 mV step at 5 ms lies before the tail and does not disturb the fit.
+        times, values = self.tail(0.8e-3)
+        values = [value + (50e-3 if time < 5e-3 else 0.0) for time, value in zip(times, values)]
+        self.assertAlmostEqual(measure.settled_value(times, values, 20e-3, 1e-3), self.FINAL, delta=2e-6)
+
+    def test_unsettled_run_fails(self):
+        # 10 mV with 30 ms ends 2.6 mV from its final value: the run is too short.
+        times, values = self.tail(10e-3)
+        with self.assertRaisesRegex(ValueError, "has not settled"):
+            measure.settled_value(times, values, 20e-3, 1e-3)
+
+    def test_straight_tail_fails(self):
+        times = tail_times()
+        values = [self.FINAL + 0.5e-3 * time / 40e-3 for time in times]
+        with self.assertRaisesRegex(ValueError, "straight line"):
+            measure.settled_value(times, values, 20e-3, 1e-3)
+
+    def test_poor_fit_fails(self):
+        times, values = self.tail(0.8e-3)
+        for upset in ([0.3e-3 if time > 30e-3 else 0.0 for time in times],
+                      [0.2e-3 * math.sin(2 * math.pi * time / 4e-3) for time in times],
+                      [2e-3 * math.exp((20e-3 - time) / 3e-3) if time > 20e-3 else 0.0 for time in times]):
+            with self.assertRaisesRegex(ValueError, "not one exponential"):
+                measure.settled_value(times, [v + u for v, u in zip(values, upset)], 20e-3, 1e-3)
+
+    def test_garbled(self):
+        times, values = self.tail(0.8e-3)
+        for bad_times, bad_values in GARBLED_REAL:
+            with self.assertRaises(ValueError):
+                measure.settled_value(bad_times, bad_values, 1.5, 1e-3)
+        for start in (-1.0, times[-1], 50e-3, float("nan"), 39.9e-3):
+            with self.assertRaises(ValueError):
+                measure.settled_value(times, values, start, 1e-3)
+        for band in (0.0, -1e-3, "1m", None):
+            with self.assertRaises(ValueError):
+                measure.settled_value(times, values, 20e-3, band)
+
+
+class WindowAverageTest(unittest.TestCase):
+
+    def test_known_answer(self):
+        # A half sine of 1 nA peak averages 2/pi nA; window ends fall between samples.
+        times = [index * 1e-6 for index in range(1001)]
+        values = [-1e-9 * math.sin(math.pi * time / 1e-3) for time in times]
+        self.assertAlmostEqual(measure.window_average(times, values, 0.0, 1e-3), -2e-9 / math.pi, delta=1e-14)
+        self.assertAlmostEqual(measure.window_average(times, values, 0.2505e-3, 0.7505e-3),
+                               -1e-9 * 2 * math.sqrt(2) / math.pi * math.cos(math.pi * 0.0005), delta=1e-14)
+
+    def test_only_the_window(self):
+        times = [0.0, 1.0, 2.0, 3.0, 4.0]
+        values = [100.0, 0.0, 2.0, 4.0, -50.0]
+        self.assertAlmostEqual(measure.window_average(times, values, 1.0, 3.0), 2.0, delta=1e-12)
+        self.assertAlmostEqual(measure.window_average(times, values, 1.5, 2.5), 2.0, delta=1e-12)
+        for order_times, order_values in reorderings(times, values):
+            self.assertAlmostEqual(measure.window_average(order_times, order_values, 1.0, 3.0), 2.0,
+                                   delta=1e-12)
+
+    def test_garbled(self):
+        for times, values in GARBLED_REAL:
+            with self.assertRaises(ValueError):
+                measure.window_average(times, values, 1.0, 1.5)
+        for start, stop in ((2.0, 1.0), (1.0, 1.0), (-1.0, 1.0), (1.0, 4.5), (float("nan"), 1.0)):
+            with self.assertRaises(ValueError):
+                measure.window_average([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0], start, stop)
+
+
+class SteadyValueTest(unittest.TestCase):
+
+    def test_known_answer(self):
+        times = [index * 10e-6 for index in range(101)]
+        values = [1.2031 + 10e-6 * math.sin(2 * math.pi * time / 0.3e-3) for time in times]
+        expected = 1.2031 + 10e-6 * math.sin(2 * math.pi * 0.9e-3 / 0.3e-3)
+        self.assertAlmostEqual(measure.steady_value(times, values, 0.2e-3, 0.9e-3, 50e-6), expected, delta=1e-12)
+
+    def test_moving_fails_either_way(self):
+        times = [index * 10e-6 for index in range(101)]
+        for sign in (1, -1):
+            values = [1.2 + sign * 60e-6 * time / 1e-3 for time in times]
+            with self.assertRaisesRegex(ValueError, "not steady"):
+                measure.steady_value(times, values, 0.0, 1e-3, 50e-6)
+            self.assertAlmostEqual(measure.steady_value(times, values, 0.5e-3, 1e-3, 50e-6),
+                                   1.2 + sign * 60e-6, delta=1e-12)
+
+    def test_garbled(self):
+        for times, values in GARBLED_REAL:
+            with self.assertRaises(ValueError):
+                measure.steady_value(times, values, 1.0, 1.5, 1e-3)
+        for start, stop, tolerance in ((2.0, 1.0, 1e-3), (0.0, 4.0, 1e-3), (0.0, 1.0, 0.0), (0.0, 1.0, "x")):
+            with self.assertRaises(ValueError):
+                measure.steady_value([0.0, 1.0, 2.0, 3.0], [1.0, 1.0, 1.0, 1.0], start, stop, tolerance)
+
+
+# LOGIC SIGNALS
+
+def ready_pulses(times, edges, high=1.8, slope=10e-6):
+    """A logic signal that starts low and toggles at each edge time, with linear edges of slope s."""
+    values = []
+    for time in times:
+        level = 0.0
+        for index, edge in enumerate(edges):
+            share = min(1.0, max(0.0, (time - edge) / slope))
+            level = level + share * (high if index % 2 == 0 else -high)
+        values.append(level)
+    return values
+
+
+class LogicEdgeTest(unittest.TestCase):
+    EDGES = [1.0e-3, 2.5e-3, 6.0e-3]
+
+    def setUp(self):
+        # 1 us samples and 10 us edges: 0.63 V is crossed 3.5 us into an edge, between samples.
+        self.times = [index * 1e-6 for index in range(10001)]
+
+    def test_crossings_known_answer(self):
+        values = ready_pulses(self.times, self.EDGES)
+        crossings = measure.logic_crossings(self.times, values, 0.63)
+        self.assertEqual([rising for _, rising in crossings], [True, False, True])
+        for (time, rising), edge in zip(crossings, self.EDGES):
+            self.assertAlmostEqual(time, edge + (3.5e-6 if rising else 6.5e-6), delta=1e-12)
+
+    def test_last_rise_not_first(self):
+        for edges in (self.EDGES, [4.0e-3, 4.5e-3, 5.0e-3], [1.0e-3]):
+            values = ready_pulses(self.times, edges)
+            self.assertAlmostEqual(measure.last_rising_edge(self.times, values, 0.63), edges[-1] + 3.5e-6,
+                                   delta=1e-12)
+            for order_times, order_values in reorderings(self.times, values):
+                self.assertAlmostEqual(measure.last_rising_edge(order_times, order_values, 0.63),
+                                       edges[-1] + 3.5e-6, delta=1e-12)
+
+    def test_threshold_moves_the_edge(self):
+        values = ready_pulses(self.times, [1.0e-3], slope=100e-6)
+        self.assertAlmostEqual(measure.last_rising_edge(self.times, values, 0.9), 1.05e-3, delta=1e-12)
+        self.assertAlmostEqual(measure.last_rising_edge(self.times, values, 0.45), 1.025e-3, delta=1e-12)
+
+    def test_no_last_rise_fails(self):
+        falling = ready_pulses(self.times, [1.0e-3, 2.5e-3])
+        inverted = [1.8 - value for value in ready_pulses(self.times, [1.0e-3])]
+        for values, message in ((falling, "ends below"), (inverted, "ends below"),
+                                ([1.8] * len(self.times), "from its first sample"),
+                                ([0.0] * len(self.times), "never rises")):
+            with self.assertRaisesRegex(ValueError, message):
+                measure.last_rising_edge(self.times, values, 0.9)
+
+    def test_garbled(self):
+        for times, values in GARBLED_REAL:
+            with self.assertRaises(ValueError):
+                measure.last_rising_edge(times, values, 0.9)
+        with self.assertRaises(ValueError):
+            measure.last_rising_edge(self.times, ready_pulses(self.times, [1e-3]), "half")
+
+
+class ErrorWhileHighTest(unittest.TestCase):
+
+    def setUp(self):
+        self.times = [10e-3 * index / 20000 for index in range(20001)]
+
+    def test_known_answer(self):
+        # Bumps at 2 and 6 ms; READY high from 5 ms sees only the second.
+        ready = ready_pulses(self.times, [5.0e-3])
+        values = bumps(self.times, 5e-3, 3e-3)
+        self.assertAlmostEqual(measure.largest_error_while_high(self.times, values, 1.2, ready, 0.9), 3e-3,
+                               delta=1e-9)
+        self.assertAlmostEqual(measure.largest_error_while_high(self.times, values, 1.201, ready, 0.9), 2e-3,
+                               delta=1e-9)
+
+    def test_worst_of_unequal_errors_in_both_orders_and_signs(self):
+        ready = ready_pulses(self.times, [1e-3])
+        for first, second in ((5e-3, 3e-3), (3e-3, 5e-3), (-5e-3, 3e-3), (3e-3, -5e-3)):
+            result = measure.largest_error_while_high(self.times, bumps(self.times, first, second), 1.2, ready, 0.9)
+            self.assertAlmostEqual(result, 5e-3, delta=1e-9)
+
+    def test_high_spans_only(self):
+        ready = ready_pulses(self.times, [1e-3, 1.5e-3, 7.5e-3])
+        values = bumps(self.times, -5e-3, 3e-3)
+        self.assertAlmostEqual(measure.largest_error_while_high(self.times, values, 1.2, ready, 0.9), 0.0,
+                               delta=1e-12)
+
+    def test_error_at_the_edge(self):
+        # VOUT ramps 1 mV per us; READY rises between samples at 3.5 us, where VOUT is 1.5 mV off.
+        times = [index * 1e-6 for index in range(11)]
+        values = [min(1.2, 1.2 - 5e-3 + 1e-3 * index) for index in range(11)]
+        ready = [0.0] * 3 + [0.45, 1.35] + [1.8] * 6
+        self.assertAlmostEqual(measure.largest_error_while_high(times, values, 1.2, ready, 0.9), 1.5e-3,
+                               delta=1e-12)
+
+    def test_never_high_fails(self):
+        values = bumps(self.times, 5e-3, 3e-3)
+        with self.assertRaisesRegex(ValueError, "never rises"):
+            measure.largest_error_while_high(self.times, values, 1.2, [0.5] * len(self.times), 0.9)
+
+    def test_garbled(self):
+        ready = [0.0, 1.8, 1.8]
+        for times, values in GARBLED_REAL:
+            with self.assertRaises(ValueError):
+                measure.largest_error_while_high(times, values, 1.2, [1.8] * len(values), 0.9)
+        for bad in ([0.0, 1.8], [0.0, "x", 1.8], None, [0.0, float("nan"), 1.8]):
+            with self.assertRaises(ValueError):
+                measure.largest_error_while_high([0.0, 1.0, 2.0], [1.2, 1.2, 1.2], 1.2, bad, 0.9)
+        for final in (float("nan"), "1.2", None):
+            with self.assertRaises(ValueError):
+                measure.largest_error_while_high([0.0, 1.0, 2.0], [1.2, 1.2, 1.2], final, ready, 0.9)
+
 
 
 class LoopGainTest(unittest.TestCase):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Box drift, integrated noise, -3 dB frequency and phase margin from ngspice wrdata files."""
+"""Box drift, integrated noise, -3 dB frequency, phase margin and transient figures from ngspice wrdata files."""
 
 import argparse
 import cmath
@@ -254,12 +254,14 @@ def settle_time(times_s, values, t0_s, tolerance):
     return settle_time_band(times, levels, t0, band * abs(final))
 
 
-def settle_time_band(times_s, values, t0_s, band):
+def settle_time_band(times_s, values, t0_s, band, final=None):
     """Time from t0 until the waveform last leaves the band of +-band (an
     absolute width, in the waveform's own unit) about its final value, the
-    value at the last point. The exit is interpolated linearly between the
-    two samples around it, and the result is zero when the waveform stays in
-    the band from t0 on. Points are sorted by time first.
+    value at the last point unless final is given. The exit is interpolated
+    linearly between the two samples around it, and the result is zero when
+    the waveform stays in the band from t0 on. A given final value must have
+    the last point in its band, or the waveform has not settled within the
+    run. Points are sorted by time first.
     """
     times = _real_list("times_s", times_s)
     levels = _real_list("values", values)
@@ -270,7 +272,13 @@ def settle_time_band(times_s, values, t0_s, band):
         raise ValueError(f"band must be positive, found {width}")
     if not times[0] <= t0 < times[-1]:
         raise ValueError(f"t0 {t0:.6g} s lies outside the waveform, {times[0]:.6g} to {times[-1]:.6g} s")
-    final = levels[-1]
+    if final is None:
+        final = levels[-1]
+    else:
+        final = _real("final", final)
+        if abs(levels[-1] - final) > width:
+            raise ValueError(f"the waveform ends {levels[-1] - final:+.6g} from its final value, outside "
+                             f"the band of {width:g}: it has not settled within the run")
     for index in range(len(times) - 1, 0, -1):
         if abs(levels[index - 1] - final) > width:
             edge = final + width if levels[index - 1] > final else final - width
@@ -280,10 +288,10 @@ def settle_time_band(times_s, values, t0_s, band):
     return 0.0
 
 
-def overshoot(times_s, values, t0_s):
+def overshoot(times_s, values, t0_s, final=None):
     """Largest excursion of the waveform above its final value, the value at
-    the last point, over the samples at or after t0; zero when it never rises
-    above it. Points are sorted by time first.
+    the last point unless final is given, over the samples at or after t0;
+    zero when it never rises above it. Points are sorted by time first.
     """
     times = _real_list("times_s", times_s)
     levels = _real_list("values", values)
@@ -291,8 +299,227 @@ def overshoot(times_s, values, t0_s):
     t0 = _real("t0_s", t0_s)
     if not times[0] <= t0 < times[-1]:
         raise ValueError(f"t0 {t0:.6g} s lies outside the waveform, {times[0]:.6g} to {times[-1]:.6g} s")
-    final = levels[-1]
+    final = levels[-1] if final is None else _real("final", final)
     return max(0.0, max(level - final for time, level in zip(times, levels) if time >= t0))
+
+
+# SETTLED VALUE
+
+TAIL_MIN_POINTS = 20
+TAIL_FLAT = 0.05        # of the band, over the whole tail
+TAIL_FIT = 0.05         # of the band, largest miss of the fit
+TAU_SHORTEST = 1 / 20   # of the tail's length
+TAU_LONGEST = 3.0       # of the tail's length
+TAU_GRID = 61
+
+
+def settled_value(times_s, values, start_s, band):
+    """Settled final value of a waveform from its tail, the samples from
+    start_s to the end.
+
+    A tail that moves by at most 5 % of band is flat, and its last sample is
+    the final value. Any other tail must be one exponential,
+    v = final + step exp(-(t - t_start) / tau), fitted by least squares with
+    each sample weighted by its share of the time: final and step are linear
+    for each tau, and tau is searched in log from a twentieth of the tail's
+    length to three times it, on a grid and then by golden section. The
+    whole tail and its last half are fitted apart. It fails when either fit
+    misses a sample by more than 5 % of band, or their final values differ
+    by more than that (a second pole, ringing or an edge in the tail), when
+    the whole tail's tau reaches the longest bound (a straight tail, whose
+    end cannot be extrapolated), or when the last sample lies more than band
+    from the final value (the run ended before the waveform settled). Points
+    are sorted by time first.
+    """
+    times = _real_list("times_s", times_s)
+    levels = _real_list("values", values)
+    times, levels = _sorted_curve("times_s", times, "values", levels)
+    start = _real("start_s", start_s)
+    width = _real("band", band)
+    if not width > 0:
+        raise ValueError(f"band must be positive, found {width}")
+    if not times[0] <= start < times[-1]:
+        raise ValueError(f"the tail's start {start:.6g} s lies outside the waveform, "
+                         f"{times[0]:.6g} to {times[-1]:.6g} s")
+    tail = [(time, level) for time, level in zip(times, levels) if time >= start]
+    if len(tail) < 2 * TAIL_MIN_POINTS:
+        raise ValueError(f"the tail holds {len(tail)} samples, fewer than {2 * TAIL_MIN_POINTS}")
+    spread = max(level for _, level in tail) - min(level for _, level in tail)
+    if spread <= TAIL_FLAT * width:
+        return tail[-1][1]
+
+    length = tail[-1][0] - tail[0][0]
+    bounds = (math.log(TAU_SHORTEST * length), math.log(TAU_LONGEST * length))
+    middle = tail[0][0] + length / 2
+    final, tau, worst = _exponential_fit(tail, bounds)
+    half_final, half_tau, half_worst = _exponential_fit([point for point in tail if point[0] >= middle], bounds)
+    tolerance = TAIL_FIT * width
+    if max(worst, half_worst) > tolerance:
+        raise ValueError(f"the tail is not one exponential: a fit misses a sample by "
+                         f"{max(worst, half_worst):.3g}, more than {tolerance:.3g}")
+    if tau >= TAU_LONGEST * length * (1 - 1e-3):
+        raise ValueError(f"the tail moves {spread:.3g} in a straight line over {length:.3g} s: "
+                         f"its final value cannot be extrapolated")
+    if abs(final - half_final) > tolerance:
+        raise ValueError(f"the tail is not one exponential: fitted over all of it and over its last half "
+                         f"it ends at {final:.6g} (tau {tau:.3g} s) and {half_final:.6g} (tau {half_tau:.3g} s)")
+    if abs(tail[-1][1] - final) > width:
+        raise ValueError(f"the run ends {tail[-1][1] - final:+.3g} from the fitted final value "
+                         f"(tau {tau:.3g} s), outside the band of {width:g}: it has not settled")
+    return final
+
+
+def _exponential_fit(points, bounds):
+    """(final, tau, largest miss) of the least-squares fit of final + step exp(-(t - t_first) / tau)
+    to (time, level) points, log tau searched between bounds."""
+    times = [time for time, _ in points]
+    levels = [level for _, level in points]
+    first = times[0]
+    weights = [(times[min(index + 1, len(times) - 1)] - times[max(index - 1, 0)]) / 2
+               for index in range(len(times))]
+
+    def fit(log_tau):
+        tau = math.exp(log_tau)
+        basis = [math.exp((first - time) / tau) for time in times]
+        sw = sum(weights)
+        se = sum(w * e for w, e in zip(weights, basis))
+        see = sum(w * e * e for w, e in zip(weights, basis))
+        sv = sum(w * v for w, v in zip(weights, levels))
+        sev = sum(w * e * v for w, e, v in zip(weights, basis, levels))
+        step = (sw * sev - se * sv) / (sw * see - se * se)
+        final = (sv - step * se) / sw
+        misses = [v - final - step * e for v, e in zip(levels, basis)]
+        return sum(w * m * m for w, m in zip(weights, misses)), final, misses
+
+    low, high = bounds
+    grid = [low + (high - low) * index / (TAU_GRID - 1) for index in range(TAU_GRID)]
+    errors = [fit(point)[0] for point in grid]
+    best = min(range(TAU_GRID), key=errors.__getitem__)
+    left, right = grid[max(best - 1, 0)], grid[min(best + 1, TAU_GRID - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        inner_left = right - ratio * (right - left)
+        inner_right = left + ratio * (right - left)
+        if fit(inner_left)[0] <= fit(inner_right)[0]:
+            right = inner_right
+        else:
+            left = inner_left
+    log_tau = (left + right) / 2
+    _, final, misses = fit(log_tau)
+    return final, math.exp(log_tau), max(abs(miss) for miss in misses)
+
+
+def window_average(times_s, values, start_s, stop_s):
+    """Time average of the waveform from start_s to stop_s, the integral of
+    its linear interpolation over the window's width. The window must lie
+    inside the waveform. Points are sorted by time first.
+    """
+    times = _real_list("times_s", times_s)
+    levels = _real_list("values", values)
+    times, levels = _sorted_curve("times_s", times, "values", levels)
+    start, stop = _real("start_s", start_s), _real("stop_s", stop_s)
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError(f"window {start:.6g} to {stop:.6g} s is empty or lies outside the waveform, "
+                         f"{times[0]:.6g} to {times[-1]:.6g} s")
+    points = [(start, _interpolate(times, levels, start, "start_s"))]
+    points += [(time, level) for time, level in zip(times, levels) if start < time < stop]
+    points.append((stop, _interpolate(times, levels, stop, "stop_s")))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def steady_value(times_s, values, start_s, stop_s, tolerance):
+    """Value of the waveform at stop_s, provided that it moves by at most
+    tolerance (peak to peak) from start_s to stop_s; fails otherwise. Points
+    are sorted by time first.
+    """
+    times = _real_list("times_s", times_s)
+    levels = _real_list("values", values)
+    times, levels = _sorted_curve("times_s", times, "values", levels)
+    start, stop = _real("start_s", start_s), _real("stop_s", stop_s)
+    limit = _real("tolerance", tolerance)
+    if not limit > 0:
+        raise ValueError(f"tolerance must be positive, found {limit}")
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError(f"window {start:.6g} to {stop:.6g} s is empty or lies outside the waveform, "
+                         f"{times[0]:.6g} to {times[-1]:.6g} s")
+    window = [_interpolate(times, levels, start, "start_s"), _interpolate(times, levels, stop, "stop_s")]
+    window += [level for time, level in zip(times, levels) if start < time < stop]
+    if max(window) - min(window) > limit:
+        raise ValueError(f"the waveform moves {max(window) - min(window):.3g} from {start:.6g} to "
+                         f"{stop:.6g} s, more than {limit:.3g}: it is not steady")
+    return window[1]
+
+
+# LOGIC SIGNALS
+
+def _sorted_columns(times_s, *columns):
+    """Times and columns sampled at them, as real lists, sorted by time."""
+    times = _real_list("times_s", times_s)
+    lists = [_real_list(name, values) for name, values in columns]
+    for (name, _), values in zip(columns, lists):
+        if len(values) != len(times):
+            raise ValueError(f"times_s has {len(times)} points but {name} has {len(values)}")
+    if len(times) < 2:
+        raise ValueError(f"need at least 2 points, got {len(times)}")
+    rows = sorted(zip(times, *lists), key=lambda row: row[0])
+    for left, right in zip(rows, rows[1:]):
+        if left[0] == right[0]:
+            raise ValueError(f"times_s repeats the value {left[0]}")
+    return [list(column) for column in zip(*rows)]
+
+
+def logic_crossings(times_s, logic, threshold):
+    """Every crossing of a logic signal through threshold, as (time,
+    rising), in time order. A sample is high when it lies above threshold,
+    and each crossing is interpolated linearly between the two samples
+    around it. Points are sorted by time first.
+    """
+    times, levels = _sorted_columns(times_s, ("logic", logic))
+    level = _real("threshold", threshold)
+    crossings = []
+    for index in range(1, len(times)):
+        was, now = levels[index - 1] > level, levels[index] > level
+        if was != now:
+            fraction = (level - levels[index - 1]) / (levels[index] - levels[index - 1])
+            crossings.append((times[index - 1] + fraction * (times[index] - times[index - 1]), now))
+    return crossings
+
+
+def last_rising_edge(times_s, logic, threshold):
+    """Time of the last rising crossing of a logic signal through threshold,
+    after which it stays high to the end. A signal that ends low, or that is
+    high from its first sample on, has no such edge and fails.
+    """
+    crossings = logic_crossings(times_s, logic, threshold)
+    if crossings and crossings[-1][1]:
+        return crossings[-1][0]
+    if crossings:
+        raise ValueError(f"the signal ends below {threshold:g}")
+    if max(_real_list("logic", logic)) > threshold:
+        raise ValueError(f"the signal is above {threshold:g} from its first sample: no rising edge")
+    raise ValueError(f"the signal never rises above {threshold:g}")
+
+
+def largest_error_while_high(times_s, values, final, logic, threshold):
+    """Largest distance of the waveform from final while a logic signal,
+    sampled at the same times, lies above threshold. The waveform is also
+    taken at each crossing of the logic signal, interpolated linearly, so
+    the high span counts from its edge and not from the next sample. A logic
+    signal that is never high fails. Points are sorted by time first.
+    """
+    times, levels, states = _sorted_columns(times_s, ("values", values), ("logic", logic))
+    target = _real("final", final)
+    level = _real("threshold", threshold)
+    errors = [abs(value - target) for value, state in zip(levels, states) if state > level]
+    for index in range(1, len(times)):
+        if (states[index - 1] > level) != (states[index] > level):
+            fraction = (level - states[index - 1]) / (states[index] - states[index - 1])
+            value = levels[index - 1] + fraction * (levels[index] - levels[index - 1])
+            errors.append(abs(value - target))
+    if not any(state > level for state in states):
+        raise ValueError(f"the logic signal never rises above {level:g}")
+    return max(errors)
 
 
 # LOOP GAIN
