@@ -44,6 +44,17 @@ class SeedsTest(unittest.TestCase):
         self.assertNotIn("sample 1:", out)
         self.assertIn("misses = 2", out)
 
+    def test_swept_run_folders(self):
+        # A row swept with at = {...} names its folders CORNER_PARAMETER_VALUE_sample_N.
+        status, out, _ = run(os.path.join(CASES, "seeds_swept"), "powerup", "--figures",
+                             "ready_ms,ready_error_mv", "--max", "ready_ms=10", "--max", "ready_error_mv=1")
+        self.assertEqual(status, 1)
+        self.assertIn("corner slow_tramp_1e-06: 2 samples", out)
+        self.assertIn("corner slow_tramp_0.001: 1 samples", out)
+        self.assertIn("ready_ms: least 0.6, greatest 13.4, mean 7, sigma 9.051", out)
+        self.assertIn("miss: slow_tramp_1e-06 sample 2: ready_error_mv = 1.4 above 1; ready_ms = 13.4 above 10", out)
+        self.assertIn("misses = 1", out)
+
     def test_no_miss_passes(self):
         status, out, _ = run(os.path.join(CASES, "seeds_run"), "trim", "--figures", "delta_mv")
         self.assertEqual(status, 0)

@@ -9,7 +9,7 @@ import sys
 
 LOGS = ("command.log", "run.log", "post.log")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+SAMPLE = re.compile(r"^(\S+)_sample_(\d+)$")
 
 
 def read_sample(folder):
