@@ -15,6 +15,9 @@ MACRO = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design",
 TRIMMED_MAX_MV = 3.0
 CONVERGED_MAX_MV = 2.0
 READY_BAND_V = 1e-3
+STEADY_V = 50e-6        # VOUT's peak to peak before an upset
+TAIL_S = 30e-3          # flat or fitted tail, the end of each run
+DIP_DETECT_V = 1e-3
 
 
 def folder():
@@ -58,11 +61,96 @@ def settle():
     return [("settle_us", 1e6 * measure.settle_time(time, vref, t0, 0.01))]
 
 
+def transient(name, *wanted):
+    """Time and the named vectors of a wrdata file, the names in lower case."""
+    scale_name, scale, vectors = wrdata(name)
+    found = {vector.lower(): values for vector, values in vectors}
+    missing = [vector for vector in wanted if vector not in found]
+    if missing:
+        raise ValueError(f"{name}: no vector {', '.join(missing)}")
+    return scale, [found[vector] for vector in wanted]
+
+
+def half_supply():
+    return float(os.environ["SIGNOFF_VDD"]) / 2
+
+
+def tail_start(time, ready, may_stay_high=False):
+    """Start of the fitted tail, the run's last TAIL_S, which READY's last rise must precede."""
+    start = max(time) - TAIL_S
+    try:
+        edge = measure.last_rising_edge(time, ready, half_supply())
+    except ValueError:
+        if may_stay_high and min(ready) > half_supply():
+            return start
+        raise ValueError(f"READY: {sys.exc_info()[1]}") from None
+    if edge >= start:
+        raise ValueError(f"READY rises at {1e3 * edge:.3f} ms, inside the tail fitted from {1e3 * start:.3f} ms")
+    return start
+
+
 def powerup():
-    time, vout = only_vector("powerup.txt")
+    time, (vout, ready) = transient("powerup.txt", "v(vout)", "v(ready)")
     t0 = supply_crossing_s()
-    return [("ready_ms", 1e3 * measure.settle_time_band(time, vout, t0, READY_BAND_V)),
-            ("overshoot_mv", 1e3 * measure.overshoot(time, vout, t0))]
+    final = measure.settled_value(time, vout, tail_start(time, ready), READY_BAND_V)
+    edge = measure.last_rising_edge(time, ready, half_supply())
+    error = measure.largest_error_while_high(time, vout, final, ready, half_supply())
+    return [("ready_ms", 1e3 * measure.settle_time_band(time, vout, t0, READY_BAND_V, final)),
+            ("ready_pin_ms", 1e3 * max(0.0, edge - t0)),
+            ("ready_error_mv", 1e3 * error),
+            ("overshoot_mv", 1e3 * measure.overshoot(time, vout, t0, final))]
+
+
+def restart(time, vout, ready, upset, back, may_stay_high):
+    """Time from `back` to VOUT within the band for good, and READY's largest error, after an
+    upset that starts at `upset` and ends at `back`.
+
+    The run starts settled: READY high and VOUT steady over the last 80 % of the time before the
+    upset, where VOUT is the final value. The tail must head back to it, within the band.
+    """
+    steady_from = upset / 5
+    if ready[0] <= half_supply() or any(
+            when <= upset for when, _ in measure.logic_crossings(time, ready, half_supply())):
+        raise ValueError("READY is not high throughout the run's start: it did not start settled")
+    final = measure.steady_value(time, vout, steady_from, upset, STEADY_V)
+    if ready[-1] <= half_supply():
+        raise ValueError("READY ends low")
+    heading = measure.settled_value(time, vout, tail_start(time, ready, may_stay_high), READY_BAND_V)
+    if abs(heading - final) > READY_BAND_V:
+        raise ValueError(f"VOUT heads to {1e3 * (heading - final):+.3f} mV from its settled value")
+    error = measure.largest_error_while_high(time, vout, final, ready, half_supply())
+    return measure.settle_time_band(time, vout, back, READY_BAND_V, final), error
+
+
+def brownout():
+    time, (vout, ready, source) = transient("brownout.txt", "v(vout)", "v(ready)", "v(vsupply)")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    low = [index for index, level in enumerate(source) if level < vdd - DIP_DETECT_V]
+    if not low or low[0] == 0:
+        raise ValueError("brownout.txt: the supply does not start high and dip")
+    upset = time[low[0] - 1]
+    back = next((time[index] for index in range(low[-1] + 1, len(time))
+                 if source[index] >= vdd - 1e-6), None)
+    if back is None:
+        raise ValueError("brownout.txt: the supply does not return")
+    recovery, error = restart(time, vout, ready, upset, back, may_stay_high=True)
+    return [("recovery_ms", 1e3 * recovery), ("ready_error_mv", 1e3 * error)]
+
+
+def enable():
+    time, (vout, ready, enable_pin, supply_current) = transient(
+        "enable.txt", "v(vout)", "v(ready)", "v(en)", "i(vsupply)")
+    edges = measure.logic_crossings(time, enable_pin, (max(enable_pin) + min(enable_pin)) / 2)
+    if [rising for _, rising in edges] != [False, True]:
+        raise ValueError(f"enable.txt: EN has {len(edges)} edges, not one fall and one rise")
+    (off, _), (on, _) = edges
+    idle = -measure.window_average(time, supply_current, (off + on) / 2, on)
+    ready_s, error = restart(time, vout, ready, off, on, may_stay_high=False)
+    edge = measure.last_rising_edge(time, ready, half_supply())
+    if edge <= on:
+        raise ValueError("READY does not rise after EN's rising edge")
+    return [("idd_off_na", 1e9 * idle), ("ready_ms", 1e3 * ready_s),
+            ("ready_pin_ms", 1e3 * (edge - on)), ("ready_error_mv", 1e3 * error)]
 
 
 def stability():
@@ -140,7 +228,7 @@ def trim(log):
 
 
 BENCHES = {"settle": settle, "stability": stability, "drift": drift, "noise": noise,
-           "filter": filter_response, "powerup": powerup}
+           "filter": filter_response, "powerup": powerup, "brownout": brownout, "enable": enable}
 
 
 def main(argv):

@@ -1,20 +1,34 @@
-* Tupref power-up in normal mode: supply ramp of tramp, TRIM_MODE low throughout, mid code
+* Tupref power-up in normal mode: supply ramp of tramp, EN high throughout, mid code
 .include $ROOT/design/tupref.sp
 .include $ROOT/benches/trim_inputs.sp
+
+* SUPPLY THROUGH 1 OHM
 vsupply vsupply 0 pwl(0 0 {tramp} {vdd})
 rsupply vsupply VDD 1
+
+* MODE AND ENABLE
 vmode mode_src 0 0
 rmode mode_src TRIM_MODE 1k
-xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE tupref
+ven en_src 0 {vdig}
+ren en_src EN 1k
+
+* DEVICE AND LOADS
+xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE EN READY tupref
 cload VOUT 0 2p
+cready READY 0 20f
+
+* The run goes 80 ms past the ramp, about three of the filter's slowest time constants: READY is
+* due within 10 ms, and VOUT must be flat, or one exponential, over the last 30 ms. A 50 us step
+* moved the ready time by 2 us from a 10 us step's at slow, in 40 % of the time.
+* Trapezoidal integration rings from step to step after a logic edge
 .option method=gear
-.save v(VOUT)
-.tran 1u {tramp+20m} 0 5u
+.save v(VOUT) v(READY)
+.tran 1u {tramp+80m} 0 50u
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 run
-wrdata powerup.txt v(VOUT)
+wrdata powerup.txt v(VOUT) v(READY)
 .endc
 .end
