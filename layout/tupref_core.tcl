@@ -136,22 +136,26 @@ set x_branch [expr {$x_trim + 27 * $pitch_wide}]
 set x_divider [expr {$x_branch + 34 * $pitch_wide}]
 
 # TRIM STRING
-# The 21 units of 3.07k lie in one row in string order between two dummies; R0 ends the row.
+# The 21 units of 3.07k lie in one row in string order between two dummies; R0 ends the row
+# between two dummies of its own length, the left one also the units' end dummy.
 set unit 12.10
+set r0_length 67.7
 proc trim_x {index} {
     global x_trim pitch_wide
     return [expr {$x_trim + $index * $pitch_wide}]
 }
 set index 0
 foreach name {dummy_trim_0 XRb0a XRb0b XRb0c XRb0d XRb1a XRb1b XRb2 XRb3a XRb3b XRb4a XRb4b XRb4c XRb4d
-        XRb5a XRb5b XRb5c XRb5d XRb5e XRb5f XRb5g XRb5h dummy_trim_1} {
+        XRb5a XRb5b XRb5c XRb5d XRb5e XRb5f XRb5g XRb5h} {
     resistor $name 1.41 $unit [trim_x $index] $y_strips
     incr index
 }
 set trim_bottom [expr {$y_strips + 1.0825}]
 set trim_top [expr {$y_strips + $unit + 3.0775}]
-resistor XR0 1.41 67.7 [trim_x 23] $y_strips
-set r0_top [expr {$y_strips + 67.7 + 3.0775}]
+resistor dummy_trim_1 1.41 $r0_length [trim_x 22] $y_strips
+resistor XR0 1.41 $r0_length [trim_x 23] $y_strips
+resistor dummy_trim_2 1.41 $r0_length [trim_x 24] $y_strips
+set r0_top [expr {$y_strips + $r0_length + 3.0775}]
 
 # parallel units share a bar, series units turn at alternate ends
 foreach {first last} {1 6  7 8  9 10  11 12  13 14  15 16  17 18  19 20  21 21  23 23} {
@@ -162,19 +166,27 @@ foreach {first last} {1 4  5 7  8 9  10 11  12 13  14 15  16 17  18 19  20 21} {
 }
 
 set trim_ring [list [expr {[trim_x 0] - 1.79}] [expr {$y_strips - 1.085}] \
-    [expr {[trim_x 23] + 1.79}] [expr {$r0_top + 2.15}]]
+    [expr {[trim_x 24] + 1.79}] [expr {$r0_top + 2.15}]]
 substrate_ring {*}$trim_ring
 
-# dummies to the ring
+# metal1 on the left, top and right sides, the top open where R0 leaves
 lassign $trim_ring ring_left ring_bottom ring_right ring_top
-ring_tap $ring_left $ring_bottom $ring_left [expr {$trim_top + 2}]
+set x_r0 [trim_x 23]
+ring_tap $ring_left $ring_bottom $ring_left $ring_top
+ring_tap $ring_left $ring_top [expr {$x_r0 - 0.75}] $ring_top
+ring_tap [expr {$x_r0 + 0.75}] $ring_top $ring_right $ring_top
+ring_tap $ring_right $ring_bottom $ring_right $ring_top
+# dummies to the ring
 foreach y [list $trim_bottom $trim_top] {
     rect metal1 $ring_left [expr {$y - 0.95}] [trim_x 0] [expr {$y + 0.95}]
 }
 set x [trim_x 22]
 ring_tap [expr {$x - 0.6}] $ring_bottom [expr {$x + 0.6}] $ring_bottom
 vwire metal1 $x $ring_bottom $trim_bottom 0.4
-vwire metal1 $x $trim_bottom $trim_top 0.4
+vwire metal1 $x $r0_top $ring_top 0.4
+foreach y [list $trim_bottom $r0_top] {
+    rect metal1 [trim_x 24] [expr {$y - 0.95}] $ring_right [expr {$y + 0.95}]
+}
 
 # TAP CHANNEL
 # Seven metal2 tracks under the string carry VREF and the taps to the switches below.
@@ -223,8 +235,10 @@ foreach index $r1b_strips {
     resistor XR1b_$count 1.41 $branch_length [branch_x $index] $y_strips
     incr count
 }
+# R2 is shorter than R1: raised by half the difference, it shares R1's centre in y too
+set r2_y [expr {$y_strips + ($branch_length - $r2_length) / 2.0}]
 foreach count {1 2 3 4} index {14 15 16 17} {
-    resistor XR2_$count 1.41 $r2_length [branch_x $index] $y_strips
+    resistor XR2_$count 1.41 $r2_length [branch_x $index] $r2_y
 }
 # the base resistors are R2's kind and width, 81.45 um long (19.0 kOhm), so they track R2 over
 # temperature and corners
@@ -234,7 +248,8 @@ resistor dummy_branch_0 1.41 $branch_length [branch_x 0] $y_strips
 resistor dummy_branch_1 1.41 $branch_length [branch_x 31] $y_strips
 set branch_bottom [expr {$y_strips + 1.0825}]
 set branch_top [expr {$y_strips + $branch_length + 3.0775}]
-set r2_top [expr {$y_strips + $r2_length + 3.0775}]
+set r2_bottom [expr {$r2_y + 1.0825}]
+set r2_top [expr {$r2_y + $r2_length + 3.0775}]
 set base_top [expr {$y_strips + $base_length + 3.0775}]
 
 set branch_ring [list [expr {[branch_x 0] - 1.79}] [expr {$y_strips - 1.085}] \
@@ -283,9 +298,9 @@ foreach strips [list $r1a_strips $r1b_strips] y_bottom [list $hop_a_bottom $hop_
 }
 pad_bar [branch_x 2] [branch_x 3] $branch_top 1.41
 # R2 from vb at the top of its first strip, turning at alternate ends, to emitter24 at the top
-pad_bar [branch_x 14] [branch_x 15] $branch_bottom 1.41
+pad_bar [branch_x 14] [branch_x 15] $r2_bottom 1.41
 pad_bar [branch_x 15] [branch_x 16] $r2_top 1.41
-pad_bar [branch_x 16] [branch_x 17] $branch_bottom 1.41
+pad_bar [branch_x 16] [branch_x 17] $r2_bottom 1.41
 hop 14 28 $r2_top $vb_track $branch_top
 
 # R0 reaches vtop over its own track
@@ -940,6 +955,14 @@ set pair_ring [list [expr {$well_left - 2.0}] [expr {$well_bottom - 2.0}] [expr 
     [expr {$well_top + 2.0}]]
 substrate_ring {*}$pair_ring
 lassign $pair_ring pair_ring_left pair_ring_bottom pair_ring_right pair_ring_top
+# metal1 on the left, bottom and right sides; the bottom meets the mirror ring's sides below
+ring_tap $pair_ring_left $pair_ring_bottom $pair_ring_left $pair_ring_top
+ring_tap $pair_ring_left $pair_ring_bottom $pair_ring_right $pair_ring_bottom
+ring_tap $pair_ring_right $pair_ring_bottom $pair_ring_right $pair_ring_top
+lassign $mirror_ring ring_left ring_bottom ring_right ring_top
+foreach x_ring [list $ring_left $ring_right] {
+    vwire metal1 $x_ring [expr {$ring_top - 0.5}] $pair_ring_bottom 0.26
+}
 
 # buses through the pair: down to the upper mirror row for the drains, and further for the inputs
 set first_exit [expr {$y_row_top + 0.4}]
@@ -949,14 +972,17 @@ foreach x [list $bus_first $bus_mirror] net {first mirror} top [list $first_exit
     via2 $x $y
 }
 vwire metal3 $bus_inp [expr {$va_top - 0.2}] $y_row_top 0.4
-vwire metal3 $bus_inn $vb_track $y_row_top 0.4
+vwire metal3 $bus_inn $r2_top $y_row_top 0.4
 # va from Q1 and vb from the branch resistors
 set y [expr {$va_top - 0.2}]
 via2 $x_va $y
 hwire metal2 $x_va $bus_inp $y 0.4
 via2 $bus_inp $y
-hwire metal2 [branch_x 28] $bus_inn $vb_track 0.4
-via2 $bus_inn $vb_track
+# vb is sensed on R2's top pad, off the path of R2's current from R1b, over R1's bodies on metal2
+set x [branch_x 14]
+via1 $x $r2_top 0.8 1.4
+hwire metal2 [expr {$x - 0.5}] [expr {$bus_inn + 0.5}] $r2_top 1.0
+via2 $bus_inn $r2_top 0.28 0.8
 
 # BIAS UNITS
 # Tail and load share one row of fingers: the first drain strip is the tail's two units, the
@@ -1092,7 +1118,6 @@ rail_to $x_vdd [lindex [dict get $bias_units ring] 1] [expr {[lindex [dict get $
 rail_to $x_vss $second_top $second_right
 lassign $mirror_ring ring_left ring_bottom
 rail_to $x_vss [expr {$ring_bottom + 2.0}] $ring_left
-ring_tap $pair_ring_left [expr {$pair_ring_bottom + 1.0}] $pair_ring_left [expr {$pair_ring_bottom + 6.0}]
 rail_to $x_vss [expr {$pair_ring_bottom + 3.0}] $pair_ring_left
 # the resistor and PNP rings over metal2
 lassign $pnp_ring pnp_left pnp_bottom
@@ -1102,10 +1127,11 @@ hwire metal2 $x_vss $pnp_left $y 0.4
 via1 $pnp_left $y
 set y [expr {$y_strips + 60.0}]
 via2 $x_vss $y
+lassign $trim_ring trim_ring_left - trim_ring_right
 lassign $branch_ring branch_left - branch_right
 lassign $divider_ring divider_left
 hwire metal2 $x_vss $divider_left $y 0.4
-foreach x [list $branch_left $branch_right $divider_left] {
+foreach x [list $trim_ring_left $trim_ring_right $branch_left $branch_right $divider_left] {
     via1 $x $y
 }
 set y_top [expr {max($bias_y, $second_top) + 1.5}]
@@ -1130,6 +1156,9 @@ set x_right_edge [expr {$x_zero + 2.5}]
 hwire metal2 $vtap_x $x_right_edge $vtap_y 0.4
 pin vtap metal2 [expr {$x_right_edge - 0.3}] $vtap_y
 pin va metal3 $x_va [expr {$va_top - 1.5}]
+# vb's input bus goes on up to the top edge
+vwire metal3 $bus_inn $y_row_top $y_top 0.4
+pin vb metal3 $bus_inn [expr {$y_top - 0.3}]
 pin amp_out metal3 $x_out_riser [expr {$out_cap_y + 2.0}]
 pin bias_amp metal1 [expr {$x_bias_pin + 0.3}] $bias_y
 
