@@ -14,6 +14,8 @@ ven en_src 0 pwl(0 {vdig} {toff} {vdig} {toff+1n} 0 {toff+ten_off} 0 {toff+ten_o
 ren en_src EN 1k
 
 * DEVICE AND LOADS
+* The operating point starts from the running core, as the trim bench does
+.nodeset v(xdut.vref)=1.2
 xdut VDD 0 VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE EN READY tupref
 cload VOUT 0 2p
 cready READY 0 20f
