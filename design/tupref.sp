@@ -12,7 +12,7 @@ xloop VDD VSS VOUT TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TRIM_MODE EN 
 * SUPERVISOR AND POWER SWITCH
 * Every block but the supervisor's enable input and READY driver runs from vdd_sw, which the
 * supervisor's PMOS switch opens while EN is low.
-xsupervisor VDD VSS EN READY vdd_sw VOUT vref va released bias_amp supply_tap vref_held hold_tg
+xsupervisor VDD VSS EN READY vdd_sw VOUT vref va vb released bias_amp supply_tap vref_held hold_tg
 + hold_rm tupref_supervisor
 
 * BANDGAP LOOP

@@ -8,7 +8,7 @@ spice_sym_def="** tupref_supervisor is netlisted as a leaf cell of its own"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 300 {}
+B 4 -60 -10 60 320 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
 T {@name} -55 -45 0 0 0.2 0.2 {}
 L 7 -80 20 -60 20 {}
@@ -36,20 +36,23 @@ L 7 -80 160 -60 160 {}
 B 5 -82.5 157.5 -77.5 162.5 {name=va dir=inout}
 T {va} -55 155 0 0 0.15 0.15 {}
 L 7 -80 180 -60 180 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=released dir=inout}
-T {released} -55 175 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vb dir=inout}
+T {vb} -55 175 0 0 0.15 0.15 {}
 L 7 -80 200 -60 200 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=bias_amp dir=inout}
-T {bias_amp} -55 195 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=released dir=inout}
+T {released} -55 195 0 0 0.15 0.15 {}
 L 7 -80 220 -60 220 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=tap dir=inout}
-T {tap} -55 215 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=bias_amp dir=inout}
+T {bias_amp} -55 215 0 0 0.15 0.15 {}
 L 7 -80 240 -60 240 {}
-B 5 -82.5 237.5 -77.5 242.5 {name=vref_held dir=inout}
-T {vref_held} -55 235 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=tap dir=inout}
+T {tap} -55 235 0 0 0.15 0.15 {}
 L 7 -80 260 -60 260 {}
-B 5 -82.5 257.5 -77.5 262.5 {name=hold_tg dir=inout}
-T {hold_tg} -55 255 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=vref_held dir=inout}
+T {vref_held} -55 255 0 0 0.15 0.15 {}
 L 7 -80 280 -60 280 {}
-B 5 -82.5 277.5 -77.5 282.5 {name=hold_rm dir=inout}
-T {hold_rm} -55 275 0 0 0.15 0.15 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=hold_tg dir=inout}
+T {hold_tg} -55 275 0 0 0.15 0.15 {}
+L 7 -80 300 -60 300 {}
+B 5 -82.5 297.5 -77.5 302.5 {name=hold_rm dir=inout}
+T {hold_rm} -55 295 0 0 0.15 0.15 {}
