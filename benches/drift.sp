@@ -2,6 +2,9 @@
 .include $ROOT/design/tupref.sp
 .include $ROOT/benches/trim_dut.sp
 .include $ROOT/benches/trim_search.cir
+* Newton limits of 500: with the supervisor's comparators and triggers, ngspice's own limits
+* send some sweep points to the transient fallback, which leaves VREF a few mV off or collapsed.
+.option itl1=500 itl2=500
 .control
 set wr_vecnames
 set wr_singlescale

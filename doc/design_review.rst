@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R9, with three further cases from a
-second reading), and the design was reviewed again after its first landing (A1 to A13), on the
+second reading), and the design was reviewed again after its first landing (A1 to A13) and after the specification was built (B1 to B13), on the
 schematic, with runs outside CI at crossings of process, supply, temperature and passives, on 200
 mismatch seeds and on waveforms. Each finding is listed with the test or run that now covers it.
 The status column names the run that gave each figure. In the CI run the core is its extracted
@@ -183,3 +183,81 @@ layout and the other blocks are schematics.
      - This file.
      - ..
      - Fixed.
+   * - B1
+     - A brown-out does not re-arm the power-up hold: after 10 us at 0 V, VOUT is within 1 mV only 81 ms later (tt).
+     - serious
+     - The supervisor: any false condition clears both timers and closes every bypass switch; a power-on delay holds core good low after any collapse of the switched supply.
+     - brownout bench, rows ``brownout_recovery`` and ``brownout_ready_error``; planted fault ``supervisor_clear_open``
+     - Fixed for recovery: within 0.02 to 0.63 ms at every corner and dip. READY's error holds for the 1.2 and 0.9 V dips (0.28 to 0.63 mV); the 0 V dips give 1.08 to 1.69 mV and stand in the pending list (brownout bench, `signoff run signoff/tupref.toml` on commit 38b55fe).
+   * - B2
+     - On 10 ms and 100 ms ramps the hold releases before the core is up.
+     - serious
+     - The timers start only when core good and supply good hold, and their current comes from the bias.
+     - powerup bench at four ramps, rows ``ready``, ``ready_pin``, ``ready_error``
+     - Fixed. READY 0.59 to 4.9 ms after the supply crosses 1.62 V on the 10 and 100 ms ramps, VOUT within 0.18 to 0.47 mV of its settled value while READY is high (powerup bench).
+   * - B3
+     - Nothing tells the ADC when VOUT is valid.
+     - serious
+     - READY, a CMOS output on VDD.
+     - rows ``ready_pin`` and ``ready_error`` (powerup), ``enable_ready_error`` (enable)
+     - Fixed. READY rises 3.1 to 7.1 ms after the supply crosses 1.62 V at every corner and ramp, with VOUT within 0.47 mV of its settled value while READY is high (powerup bench).
+   * - B4
+     - A switched 2 pF input dips VOUT by 50.9 mV.
+     - datasheet
+     - None in the design; the datasheet gives the figures.
+     - the datasheet's load bench
+     - Open. The load bench is not built yet (pending list, ``load_bench``).
+   * - B5
+     - READY would rise before VOUT has moved by δ.
+     - serious
+     - Two-step release: the TG first, the Rm and bias-line switches 2.8 to 6.2 ms later, READY with the second step.
+     - rows ``ready_error`` and ``ready_error_mismatch`` (30 samples at slow)
+     - Fixed on the corners (0.18 to 0.47 mV). The 30-sample row runs in CI; its record (``make ready-seeds``) is not rerun yet.
+   * - B6
+     - A threshold-and-divider trip point spreads from 1.25 to 1.77 V.
+     - serious
+     - Supply good compares a 7/9 divider of the switched supply with VREF (about 1.57 V, 19 mV of hysteresis); core good comes from the loop.
+     - powerup at 100 ms ramps at slow (1.62 V), brownout at 1.2 V
+     - Fixed. The slow corner at 1.62 V reaches READY on the 100 ms ramp (0.59 ms after the ramp ends).
+   * - B7
+     - A triode Rm on VSS cannot be biased from a replica of M1.
+     - serious
+     - Rm and its replica in isolated p-wells.
+     - the filter issue
+     - Open, not part of this change.
+   * - B8
+     - The junctions of a triode stack on VSS leak beyond the drift budget at 105 C.
+     - serious
+     - The p-well on gate1.
+     - the filter issue
+     - Open, not part of this change.
+   * - B9
+     - P1, P2 and their replica sit 34 to 49 mV from saturation.
+     - serious
+     - Rx as four 575 um strips and Mpck at W = 1 um; seven sizing comments made true.
+     - headroom bench, row ``p_headroom`` at the corners and ten crossings
+     - Fixed. At least 64.2 mV at every corner and crossing; worst crossing PSRR 73.2 dB (headroom and psrr benches, design notes "Filter and bias").
+   * - B10
+     - The drawn core has loose ends (rings on one stub, vb sensed 26 um away, R2 off centre, R0 without dummies, 37 % empty area).
+     - moderate
+     - Rings strapped on three sides, vb sensed on R2's pad, R2 centred, R0 between dummies of its length; the re-floorplan belongs to the macro issue.
+     - ``signoff run signoff/tupref_core.toml`` (DRC, LVS, lsb)
+     - Fixed except the area: series metal 0 ohm, sense line 16.4 ohm, lsb 2.30 / 1.77 / 2.93 mV (design notes "Layout").
+   * - B11
+     - Under mismatch VOUT is ready after 11 to 13 ms and the powerup bench cannot see it.
+     - serious
+     - The bench runs 80 ms past the ramp and takes the settled value from a flat or exponential tail, failing otherwise; rows over 30 samples at slow; tools/seeds.py reads the swept folders.
+     - rows ``ready_mismatch``, ``ready_error_mismatch``; unit tests of the settled-value measure
+     - Fixed in the bench and rows; the 30-sample record is not rerun yet.
+   * - B12
+     - A sampling input on VOUT pulls it tens to hundreds of mV low.
+     - datasheet
+     - The datasheet gives the figures and the need for a buffer.
+     - the load bench
+     - Open (pending list, ``load_bench``).
+   * - B13
+     - The datasheet understates four transients.
+     - datasheet
+     - Restate each from its run.
+     - powerup bench in the crossing run; load bench
+     - Open: the powerup bench is in ``make crossings`` but the crossing run is not rerun; the load bench is not built.

@@ -5,7 +5,9 @@ microcontroller. A Kuijk bandgap core with a 6-bit trim sets VREF, a two-stage M
 closes its loop, and a 1 MΩ res_high_po resistor feeds a resistor-enhanced current-mode capacitor
 multiplier, which turns 50 pF of MIM into a filter pole near 12 Hz with no external part. The
 filtered node is the output pin VOUT. A trim-mode pin shorts the filter so that a tester sees the
-core directly during the production trim.
+core directly during the production trim. A supervisor switches the macro's supply with the EN
+pin, releases the filter's bypass in two steps once the core and the supply are good, and raises
+READY once VOUT has settled.
 
 ```
  TRIM[5:0] ──► core: Q1 │ 24×Q, R1a R1b R2, Rbase, trim string R0 ◄ VREF ─┐
@@ -18,7 +20,8 @@ core directly during the production trim.
                                             └── multiplier: Cs from VOUT to G2, Rm from G2 to G1,
                                                 M1 cascoded diode fed by P1, M2 cascoded at VOUT
                                                 fed by P2, TRIM_MODE shorts Rm and the bias filters
- power-up hold ──► closes the same bypass for 2 to 4 ms after the supply comes up
+ supervisor ──► EN switches every block's supply; core good and supply good release the TG,
+                then Rm and the bias lines 2.8 to 6.2 ms later, then READY
 ```
 
 | Pin | Direction | Function |
@@ -28,6 +31,8 @@ core directly during the production trim.
 | VOUT | output | filtered 1.200 V, high-impedance loads of at most 2 pF |
 | TRIM[5:0] | input | trim code, 32 is the mid code, code up moves VOUT up |
 | TRIM_MODE | input | high shorts the filter resistor, Rm and the bias-line filters for the production trim |
+| EN | input | high enables, at the trim inputs' levels; low powers the macro down and pulls VOUT to VSS |
+| READY | output | CMOS on VDD, high once VOUT is within 1 mV of its settled value |
 
 The bandgap core, its trim string and the error amplifier are one drawn cell, tupref_core
 (layout/tupref_core.tcl, about 223 by 266 µm, 59,327 µm²). The other blocks are schematics. The
@@ -37,6 +42,36 @@ datasheet, with its curves and application notes, is [doc/datasheet.md](doc/data
 
 
 ## Results
+
+### Supervisor, enable and ready
+
+`signoff run signoff/tupref.toml` on commit 38b55fe (extracted core; start-up, bias, filter and
+supervisor as schematics) gave the rows below. The same run failed the drift row at slow and fast
+and gave no lsb at slow, because operating points of those sweeps fell back to a transient (design
+notes, "Supervisor"); both benches were mended after it, and the CI run of the final commit is the
+record for every row. The figures of the older table further down come from the design before the
+supervisor and the headroom repair.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Supply current (idd) | at most 20 µA, supervisor budget 10.3 µA | 10.27 µA | | |
+| Supply current with EN low, from the transient (idd_off) | at most 100 nA | 6.4 pA | 5.0 pA | 53 pA |
+| VOUT within 1 mV of its settled value, ramps of 1 µs to 100 ms (ready) | at most 10 ms | 0 to 0.45 ms | 0 to 1.40 ms | 0 to 0.37 ms |
+| READY after the supply crosses 1.62 V, four ramps (ready_pin) | at most 10 ms | 2.5 to 5.8 ms | 0.6 to 3.2 ms | 3.1 to 7.1 ms |
+| VOUT's largest error while READY is high, four ramps (ready_error) | at most 1 mV | 0.21 mV | 0.27 mV | 0.47 mV |
+| Recovery after dips to 1.2, 0.9 and 0 V of 10 µs and 1 ms (brownout_recovery) | at most 10 ms | 0.03 to 0.32 ms | 0.03 to 0.63 ms | 0.02 to 0.30 ms |
+| VOUT's error while READY is high, dips to 1.2 and 0.9 V (brownout_ready_error) | at most 1 mV | 0.38 mV | 0.30 mV | 0.63 mV |
+| The same, dips to 0 V (brownout_ready_error_zero, open) | at most 1 mV | 1.21 mV | 1.69 mV | 1.08 mV |
+| VOUT within 1 mV after EN rises, EN low for 1 ms (enable_ready) | at most 10 ms | 0.28 ms | 0.63 ms | 0.27 ms |
+| VOUT within 1 mV after a 1 µs ramp, 30 mismatch samples (ready_mismatch) | at most 10 ms | | 1.42 ms worst | |
+| VOUT's error while READY is high, 30 mismatch samples (ready_error_mismatch) | at most 1 mV | | 0.28 mV worst | |
+| Headroom of P1, P2 and their replica (p_headroom) | at least 60 mV | 75.9 mV | 80.5 mV | 65.0 mV |
+
+The rows that open the brown-out dips to 0 V stand in signoff/pending with their three design
+attempts: a 1 µs edge to 0 V moves VOUT by 1 mV within 0.15 to 0.2 µs, before READY can fall.
+
+### Before the supervisor
+
 
 The rows below come from the CI run of commit fae67f1 (`.ci/run` in a fresh clone with an empty HOME and CI=true, exit 0 in 1,261 s, about 21 minutes on 8 cores while a trim-seed run used three of them for the first 15 minutes). A second whole run on commit 34ef559 (after fae67f1: documents, curves, run records, one comment in the layout script and the line number in the PNP fault's patch) passed the same way in 932 s, about 16 minutes, on an otherwise idle machine, with the same figures in every row. A third on commit b3178fc, after two changes to the layout script that leave its GDS identical (the shared hop helper and one length variable), passed the same way in 978 s with the same figures. After b3178fc only documents changed. The core is simulated as its extracted layout (capacitance
 only) in every row; the start-up, bias, filter and hold are schematics with estimated wire loads.
@@ -120,6 +155,9 @@ The schematics were first typed into xschem's file format by a one-off placement
 placed each device and wire at coordinates chosen cell by cell and is not kept. They are the
 cells' sources from then on and are edited in xschem; xschem writes the netlists that every bench
 and LVS read.
+
+The supervisor's schematic was typed out in the same way from its device list, by a one-off
+placement helper that is not kept; it is edited in xschem from now on.
 
 ## Setting up and running
 

@@ -7,12 +7,13 @@ two-stage Miller amplifier closes the core's loop, and a divider takes 1.200 V f
 divider feeds a 1 MΩ resistor into a resistor-enhanced current-mode capacitor multiplier, which
 makes 50 pF of MIM act as a capacitor of several nF. The filtered node is the output pin VOUT,
 with no external part and no extra pin. A trim-mode pin bypasses the filter so that a tester sees
-the core directly during the production trim, and a power-up hold closes the same bypass for 2 to
-4 ms after the supply comes up.
+the core directly during the production trim. A supervisor powers the macro down while EN is
+low, holds the bypass closed until the core and the supply are good, releases it in two steps and
+then raises READY.
 
 Every figure below was simulated in ngspice 45 on the sky130A kit. The core (bandgap, trim string
 and amplifier) is its drawn and extracted layout, capacitance only. The start-up, bias, filter and
-hold are schematics with estimated wire loads. Each figure names the run that made it.
+supervisor are schematics with estimated wire loads. Each figure names the run that made it.
 
 ## Block diagram
 
@@ -26,7 +27,8 @@ hold are schematics with estimated wire loads. Each figure names the run that ma
                       TRIM_MODE ─[TG]───────┤
                                             └── multiplier: Cs from VOUT to G2, Rm from G2 to G1,
                                                 M1 diode fed by P1, M2 at VOUT fed by P2
- power-up hold ──► closes the bypass for 2 to 4 ms after power-up
+ supervisor ──► EN: power switch for every block; core good and supply good ──► TG, then Rm
+               and bias lines 2.8 to 6.2 ms later ──► READY
 ```
 
 ## Pins
@@ -38,6 +40,8 @@ hold are schematics with estimated wire loads. Each figure names the run that ma
 | VOUT | output | filtered 1.200 V, for high-impedance loads of at most 2 pF |
 | TRIM[5:0] | input | trim code, at the logic supply's levels; a higher code gives a higher VOUT |
 | TRIM_MODE | input | high bypasses the filter (resistor, Rm and the bias-line filters) for the production trim |
+| EN | input | high enables, at the logic supply's levels; low powers the macro down and pulls VOUT to VSS |
+| READY | output | CMOS on VDD, high once VOUT is within 1 mV of its settled value |
 
 ## Electrical characteristics
 
@@ -138,8 +142,9 @@ amplifier's output by double injection ([D] stability).
 ![Power-up](figures/powerup.png)
 
 Left: VOUT after a supply ramp of 1 µs (solid) or 1 ms (dashed) with TRIM_MODE low throughout
-([D] powerup). The power-up hold bypasses the filter for its first 2 to 4 ms, so VOUT follows
-the core, including its start-up overshoot, and is within 1 mV by 0.6 ms. Right: the whole
+([D] powerup, recorded on commit a962ae7 with the power-up hold that the supervisor has since
+replaced; the curves are not redrawn yet). The bypass lets VOUT follow the core, including its
+start-up overshoot. Right: the whole
 chain from power-up in trim mode, released to normal mode at 0.5 ms ([D] chain).
 
 ![Layout](tupref_core.png)
@@ -167,18 +172,47 @@ capacitance. An ADC or comparator that samples its reference must therefore take
 buffer unless R·C·V·f stays well below its error budget (for 0.1 mV and 2 pF, below about
 40 samples a second).
 
-### TRIM_MODE and power-up
+### TRIM_MODE
 
 TRIM_MODE low is normal operation. TRIM_MODE high bypasses the filter: the transmission gate
 shorts the 1 MΩ resistor, an NMOS switch shorts Rm, and the bias-line filters are shorted, so VOUT
 follows the core's 1.200 V tap within tens of µs of a code change. The noise is then that of the
 core, and the filter's rejection is gone.
 
-At power-up the hold cell closes the same bypass for 2 to 4 ms, whatever TRIM_MODE does, so that
-the multiplier's bias lines settle before the filter takes over. VOUT is within 1 mV of its final
-value 0.15 to 0.58 ms after the supply crosses 1.62 V ([D] powerup). With a 1 µs ramp the core's
-start-up overshoots by up to 36 mV at VOUT before it settles; with a 1 ms ramp the overshoot is
-about 10 mV.
+### Enable, READY and power sequence
+
+EN low opens a PMOS switch in the supply of the core, amplifier, bias, filter and supervisor and
+pulls VOUT to VSS. Only the EN input stage and READY's driver stay on VDD, so the macro draws
+6.4 pA at tt, 5.0 pA at slow and 53 pA at fast in power-down ([E]), against 250 pA typical for the
+open SKY130 reference and a limit of 100 nA. EN high repeats the power-up sequence.
+
+The supervisor holds the whole bypass closed (the TG, the Rm switch and the bias-line switches,
+as in trim mode) until four conditions hold: the start-up has released, the core's branch
+current exceeds that of a reference PNP at 1/67 of its current density, the amplifier's inputs
+lie within about 8 mV, and the supply, divided by 9/7, exceeds VREF (about 1.57 V, with 19 mV of
+hysteresis). Any false condition closes the bypass and pulls READY low at once.
+
+| Step | After | tt | slow | fast |
+|---|---|---|---|---|
+| Core good | supply above 1.57 V, start-up released, 30 µs power-on delay | | | |
+| TG opens, Rm and bias lines still shorted | core good | 0.6 ms | 0.4 ms | 0.8 ms |
+| Rm and bias-line switches open, READY rises | TG opening | 5.1 ms | 2.8 ms | 6.2 ms |
+| READY high after the supply crosses 1.62 V | 1 µs to 100 ms ramps | 2.5 to 5.8 ms | 0.6 to 3.2 ms | 3.1 to 7.1 ms |
+| VOUT within 1 mV of its settled value | supply crossing 1.62 V | 0 to 0.45 ms | 0 to 1.4 ms | 0 to 0.37 ms |
+| Largest VOUT error while READY is high | four ramps | 0.21 mV | 0.27 mV | 0.47 mV |
+| READY after EN rises | EN low for 1 ms | 5.8 ms | 3.2 ms | 7.1 ms |
+
+Between TG and Rm, VOUT reaches its final value behind about 2·Cs and 1/gm2, so READY does not
+rise until δ has been travelled. After a brown-out to 1.2, 0.9 or 0 V for 10 µs or 1 ms, VOUT is
+back within 1 mV 0.02 to 0.63 ms after the supply returns, and READY returns with the sequence
+above. READY falls within 0.15 to 0.2 µs of a supply edge of 1 µs, and VOUT stays within 0.63 mV
+of its settled value while READY is high for dips to 1.2 and 0.9 V; a dip straight to 0 V moves
+VOUT by 1.1 to 1.7 mV before READY falls ([B]). A system that samples VOUT during a supply fault
+must treat samples taken within 1 µs of the fault as unchecked.
+
+Sources of this section: [E] enable bench, [B] brown-out bench, the table from the powerup bench,
+all from `signoff sim signoff/tupref.toml powerup brownout enable --corner tt,slow,fast
+--samples 0` on the design of commit 38b55fe.
 
 ### Production trim
 

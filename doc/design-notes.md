@@ -131,6 +131,74 @@ run that made them; a scratch run is one outside the project's benches, on a blo
   corner frequency moved by less than 0.05 uV and 0.06 Hz (noise and filter benches, tt, slow,
   fast).
 
+## Supervisor
+
+The supervisor (tupref_supervisor) replaces the power-up hold. It gates the supply of every other
+block through a PMOS switch, holds the filter bypass closed while the core is not good or the
+supply is low, opens the TG first and the Rm and bias-line switches at least 2 ms later, and
+raises READY with the second step. Figures below are from `signoff sim signoff/tupref.toml
+powerup brownout enable --corner tt,slow,fast --samples 0` on the final schematic (extracted core),
+unless a scratch run is named.
+
+- The hold re-armed only when its timer fell below about 0.4 V and timed itself from VDD alone,
+  so brown-outs and slow ramps left the filter unsettled (review findings B1 and B2). The
+  supervisor clears both timers as soon as any condition is false, and its timer current comes
+  from the amplifier's bias, so a slow ramp cannot open the bypass before the core runs.
+- nfet_01v8 and pfet_01v8 at W = 0.42 um, L = 20 um fall in a bin whose Pclm is negative at ss
+  (BSIM4 parameter check, fatal), so every ss run with such a device stopped at its first
+  operating point with NaN node voltages. Every long device of the supervisor is W = 0.5 um at
+  L = 20 um or W = 0.42 um at L = 16 um or less.
+- The first timers, MOS capacitors charged by a stack of four W = 0.42 um, L = 20 um PMOS, ran
+  five times faster than their W/L predicted (0.2 ms for the TG step at tt). A 1:1 mirror of a
+  3.9 nA reference (5.2 nA at slow, 4.0 nA at fast) onto PMOS gate capacitance now gives the TG
+  step 0.4 to 0.8 ms after good and 2.8 (slow) to 6.2 ms (fast) between the two steps; a 1:2
+  mirror gave only 1.85 ms at slow, because its ratio moves with the corner.
+- With TG and Rm released 0.5 ms apart at tt, VOUT left the bypass 60 mV high and kept 4 mV of
+  error into the slow pole (scratch run): in bypass the gate node of M1 and M2 had not reached
+  equilibrium. With Rm and the bias lines still shorted after the TG opens, the filter has two
+  modes, 148 us and 5 us (hand calculation from Cs, the gate and output capacitance, gm and R),
+  so 2 ms of that state settles VOUT to its final value, δ included, before Rm opens.
+- A 1 us supply edge moves VOUT within a fraction of a microsecond: P2 loses its headroom and M2
+  discharges VOUT at about 9 mV/us, so READY must fall within about 0.2 us of the edge. Three
+  attempts, each run on the brown-out dips at the three corners:
+  - a 25 nA comparator on an uncompensated divider: READY fell 2 us into a dip to 1.2 V, with
+    VOUT 32 mV off at tt (scratch run);
+  - VREF held for the comparator through a 24 MOhm cell and 0.8 pF, a MIM capacitor across the
+    divider's top and a 100 nA tail: 0.47 (tt) and 1.07 mV (slow) on the 1.2 V dip (scratch run);
+  - the whole divider over an n-well on vdd_sw, so that its tap follows a fast dip at once, an
+    180 nA tail and a smaller mirror: every 1.2 V and 0.9 V dip within 0.28 to 0.63 mV, but a
+    dip to 0 V gives 1.21 (tt), 1.69 (slow) and 1.08 mV (fast), because its edge is 1.6 to
+    2.0 V/us. A faster comparator needs more current than the idd row leaves (10.25 of 10.3 uA
+    at tt), so the brown-out row stays open for the 0 V dips.
+- After a 1 ms dip to 0 V, READY rose for 150 ns during the supply's return edge, with VOUT still
+  near 0 V. While vdd_sw rose, the start-up's released output and both comparators' outputs
+  followed the supply before their inputs did, and the second timer's capacitor, on vdd_sw, rode
+  up with it. A power-on delay (pw_ok), charged by the timer current onto 0.13 pF to VSS,
+  discharged by supply_bad and by its PMOS's junction when vdd_sw collapses, now holds core good
+  low for about 30 us after the bias runs.
+- During a 1 ms dip to 0.9 V at fast, every condition read good: VREF fell with the supply, so the
+  divided supply still exceeded VREF, and the start-up and branch-current senses still passed.
+  READY came back with the supply while VOUT was 0.57 V low. The amplifier's inputs, which
+  separate by 13 to 56 mV when the amplifier runs out of supply and stay within 0.1 mV in
+  regulation (scratch run), now join core good through a comparator with about 8 mV of built-in
+  offset (pair widths 4 and 5 um).
+- The transient's own operating point landed on a collapsed core (VREF 0.74 V) at slow without a
+  node set; the brown-out and enable benches set VREF to 1.2 V as the trim bench does, and fail
+  unless READY is high and VOUT steady before the upset.
+- The brown-out bench first sampled the supply's falling edge only every 0.1 to 0.2 us, which put
+  READY's interpolated edge 6 mV late. The edge is now written in 50 ns steps.
+- With the supervisor in the macro, ngspice's own Newton limits sent some points of the drift
+  bench's temperature sweep to the transient fallback: VREF alternated by 3 mV from point to
+  point after one point found the collapsed core at 10 C, and the drift row read 3372 ppm/C at
+  slow (`signoff run signoff/tupref.toml`). The drift bench now sets itl1 = itl2 = 500, which gives
+  32.6 (slow) and 24.9 ppm/C (fast) as before the supervisor. The codes bench's sweep from code 0
+  found the collapsed core at slow as well (VREF 0.69 V at code 0); it now sweeps both halves from
+  the mid code, where the node set on VREF holds.
+- Core good uses three conditions of the loop: the start-up released, the branch current against
+  a PNP at 1/67 of Q1's current density, and the amplifier's inputs within about 8 mV. The
+  supervisor draws about 0.24 uA at tt, within its 0.3 uA; the macro's supply current is 10.25 uA
+  at tt.
+
 ## Core and amplifier
 
 - An NMOS of L = 50 um stops ngspice ("could not find a valid modelname"): the continuous models
