@@ -191,9 +191,11 @@ unless a scratch run is named.
   bench's temperature sweep to the transient fallback: VREF alternated by 3 mV from point to
   point after one point found the collapsed core at 10 C, and the drift row read 3372 ppm/C at
   slow (`signoff run signoff/tupref.toml`). The drift bench now sets itl1 = itl2 = 500, which gives
-  32.6 (slow) and 24.9 ppm/C (fast) as before the supervisor. The codes bench's sweep from code 0
-  found the collapsed core at slow as well (VREF 0.69 V at code 0); it now sweeps both halves from
-  the mid code, where the node set on VREF holds.
+  32.6 (slow) and 24.9 ppm/C (fast) as before the supervisor. The codes bench's first operating
+  point does not converge at slow with ngspice's own limits; with itl1 = itl2 = 500 its sweep from
+  code 0 found the collapsed core (VREF 0.69 V at code 0), and a sweep in two halves from the mid
+  code with those limits was still running after 9 minutes a corner and was stopped. The codes
+  bench stays as it was, and its slow corner stands open in the pending list.
 - Core good uses three conditions of the loop: the start-up released, the branch current against
   a PNP at 1/67 of Q1's current density, and the amplifier's inputs within about 8 mV. The
   supervisor draws about 0.24 uA at tt, within its 0.3 uA; the macro's supply current is 10.25 uA
