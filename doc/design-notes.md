@@ -196,6 +196,11 @@ unless a scratch run is named.
   code 0 found the collapsed core (VREF 0.69 V at code 0), and a sweep in two halves from the mid
   code with those limits was still running after 9 minutes a corner and was stopped. The codes
   bench stays as it was, and its slow corner stands open in the pending list.
+- The first CI run with the supervisor (`.ci/run` in a fresh clone of commit 7648ab6) failed three
+  crossing rows on operating points that fall back to a transient: PSRR 50.1 dB at
+  ss_cold_low_reslow, drift 3689 ppm/C at sf and no headroom figure at ff_cold_high_reslow. They
+  stand open in the pending list; the cure is a DC state of the supervisor that Newton finds from
+  the node set on VREF, not yet worked on.
 - Core good uses three conditions of the loop: the start-up released, the branch current against
   a PNP at 1/67 of Q1's current density, and the amplifier's inputs within about 8 mV. The
   supervisor draws about 0.24 uA at tt, within its 0.3 uA; the macro's supply current is 10.25 uA
