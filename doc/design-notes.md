@@ -191,7 +191,8 @@ unless a scratch run is named.
   bench's temperature sweep to the transient fallback: VREF alternated by 3 mV from point to
   point after one point found the collapsed core at 10 C, and the drift row read 3372 ppm/C at
   slow (`signoff run signoff/tupref.toml`). The drift bench now sets itl1 = itl2 = 500, which gives
-  32.6 (slow) and 24.9 ppm/C (fast) as before the supervisor. The codes bench's first operating
+  32.6 (slow) and 24.9 ppm/C (fast) as before the supervisor, but then tt reads 3163 ppm/C
+  (`signoff run signoff/tupref.toml` on commit d1e8f0f), so the drift row stands open. The codes bench's first operating
   point does not converge at slow with ngspice's own limits; with itl1 = itl2 = 500 its sweep from
   code 0 found the collapsed core (VREF 0.69 V at code 0), and a sweep in two halves from the mid
   code with those limits was still running after 9 minutes a corner and was stopped. The codes
