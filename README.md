@@ -48,8 +48,9 @@ datasheet, with its curves and application notes, is [doc/datasheet.md](doc/data
 `signoff run signoff/tupref.toml` on commit 38b55fe (extracted core; start-up, bias, filter and
 supervisor as schematics) gave the rows below. The same run failed the drift row at slow and fast
 and gave no lsb at slow, because operating points of those sweeps fell back to a transient (design
-notes, "Supervisor"); both benches were mended after it, and the CI run of the final commit is the
-record for every row. The figures of the older table further down come from the design before the
+notes, "Supervisor"). Newton limits of 500 in the drift deck mend slow and fast but break tt, so
+drift and lsb at slow stand open in signoff/pending, with three crossing rows that fail the same
+way in the fresh-clone CI run of commit 7648ab6. The figures of the older table further down come from the design before the
 supervisor and the headroom repair.
 
 | Row | Limit | tt | slow | fast |
