@@ -66,19 +66,24 @@ table.
 | PSRR at VOUT | 1 kHz | 85.3 dB | 92.4 dB | 92.4 dB | at least 60 dB | [D] psrr |
 | Line regulation | 1.62 to 1.98 V, mid code | 189 µV/V | 242 µV/V | 383 µV/V | | [D] line |
 | Supply current | normal mode, after power-up | 8.29 µA | 9.94 µA | 11.78 µA | at most 20 µA at tt | [D] chain |
-| Core settling | VREF within 1 % after VDD crosses 1.62 V, 1 µs ramp | 40.3 µs | 43.2 µs | 43.2 µs | at most 200 µs | [C] settle |
-| VOUT ready | within 1 mV after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 0.38 / 0.15 ms | 0.45 / 0.24 ms | 0.58 / 0.42 ms | | [D] powerup |
-| Power-up overshoot | normal mode, 1 µs / 1 ms ramp | 11.4 / 9.9 mV | 30.7 / 10.2 mV | 36.3 / 11.0 mV | | [D] powerup |
+| Core settling | VREF within 1 % after VDD crosses 1.62 V, 1 µs ramp | 40.8 µs | 43.8 µs | 53.8 µs | at most 200 µs | [P] |
+| VOUT ready | within 1 mV of its settled value after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 0.37 / 0.15 ms | 0.45 / 0.23 ms | 1.40 / 0.88 ms | | [P] |
+| Power-up overshoot | VOUT above its settled value after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 32.3 / 9.9 mV | 32.3 / 10.1 mV | 86.6 / 15.2 mV | | [P] |
 | Phase margin | normal / trim mode | 78.2° / 74.8° | 81.0° / 78.4° | 82.7° / 80.7° | at least 45° | [D] stability |
 | Gain margin | normal / trim mode | 12.9 / 15.0 dB | 15.3 / 17.0 dB | 17.3 / 18.7 dB | | [D] stability |
 | DC load error | VOUT change per nA drawn | 0.96 mV/nA | 1.04 mV/nA | 1.12 mV/nA | | [D] load |
 | Model against transistors | VOUT in trim mode, 64 codes at −40, 27 and 105 C | 0.081 mV | 0.086 mV | 0.094 mV | at most 1 mV | [M] |
 
 Sources. Every transistor figure simulates the drawn core's extracted layout (capacitance only)
-with the other blocks as schematics.
+with the other blocks as schematics. [D], [C], [T], [S] and [M] were run on the design before the
+supervisor (its power-up hold in place); [P] on the supervisor design.
 
 - [D] The datasheet runs, `make datasheet-runs` on commit a962ae7 (folders build/datasheet,
   build/datasheet-stability, build/datasheet-powerup, build/datasheet-load).
+- [P] The power-up benches on the supervisor design, commit fc0d1de: `signoff sim
+  signoff/tupref.toml powerup --corner tt,slow,fast --samples 0` (doc/runs/powerup.txt), whose
+  10 ms and 100 ms ramps give 0 ms and 0 mV at every corner, and `signoff sim
+  signoff/tupref.toml settle --corner tt,slow,fast --samples 0` (doc/runs/settle.txt).
 - [C] The CI run of commit fae67f1 (`.ci/run` in a fresh clone, signoff/tupref.toml).
 - [T] `make trim-seeds`, 200 seeds at tt (doc/runs/trim-seeds.txt).
 - [S] `make drift-seeds`, 30 seeds at each corner (doc/runs/drift-seeds.txt).
