@@ -19,7 +19,10 @@ cready READY 0 20f
 
 * The run goes 80 ms past the ramp, about three of the filter's slowest time constants: READY is
 * due within 10 ms, and VOUT must be flat, or one exponential, over the last 30 ms. A 50 us step
-* moved the ready time by 2 us from a 10 us step's at slow, in 40 % of the time.
+* moved the 1 us ramp's ready time by 2 us from a 10 us step's at slow, in 40 % of the time. At
+* slow, largest steps of 0.25 to 1 us give ready times up to 18 us later, overshoots up to 2.0 mV
+* larger (the 1 ms ramp) and READY's rise up to 0.41 ms earlier than this step
+* (doc/runs/powerup-step.txt).
 * Trapezoidal integration rings from step to step after a logic edge
 .option method=gear
 .save v(VOUT) v(READY)

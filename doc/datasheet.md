@@ -67,8 +67,8 @@ table.
 | Line regulation | 1.62 to 1.98 V, mid code | 189 µV/V | 242 µV/V | 383 µV/V | | [D] line |
 | Supply current | normal mode, after power-up | 8.29 µA | 9.94 µA | 11.78 µA | at most 20 µA at tt | [D] chain |
 | Core settling | VREF within 1 % after VDD crosses 1.62 V, 1 µs ramp | 40.8 µs | 43.8 µs | 53.8 µs | at most 200 µs | [P] |
-| VOUT ready | within 1 mV of its settled value after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 0.37 / 0.15 ms | 0.45 / 0.23 ms | 1.40 / 0.88 ms | | [P] |
-| Power-up overshoot | VOUT above its settled value after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 32.3 / 9.9 mV | 32.3 / 10.1 mV | 86.6 / 15.2 mV | | [P] |
+| VOUT ready | within 1 mV of its settled value after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 0.37 / 0.15 ms | 0.45 / 0.23 ms | 1.42 ms, either ramp | | [P] |
+| Power-up overshoot | VOUT above its settled value after VDD crosses 1.62 V, normal mode, 1 µs / 1 ms ramp | 32.3 / 9.9 mV | 32.3 / 10.1 mV | 86.6 mV, either ramp | | [P] |
 | Phase margin | normal / trim mode | 78.2° / 74.8° | 81.0° / 78.4° | 82.7° / 80.7° | at least 45° | [D] stability |
 | Gain margin | normal / trim mode | 12.9 / 15.0 dB | 15.3 / 17.0 dB | 17.3 / 18.7 dB | | [D] stability |
 | DC load error | VOUT change per nA drawn | 0.96 mV/nA | 1.04 mV/nA | 1.12 mV/nA | | [D] load |
@@ -77,6 +77,10 @@ table.
 Sources. Every transistor figure simulates the drawn core's extracted layout (capacitance only)
 with the other blocks as schematics. [D], [C], [T], [S] and [M] were run on the design before the
 supervisor (its power-up hold in place); [P] on the supervisor design.
+At the slow corner the powerup deck rerun with largest steps of 0.25 to 1 µs instead of its
+50 µs gave ready times up to 18 µs later and, on the 1 ms ramp, overshoots up to 2.0 mV larger
+([P] steps), so the maxima there are the largest over these runs, those of the 1 µs ramp (the
+ready time rounded up), which bound both ramps.
 
 - [D] The datasheet runs, `make datasheet-runs` on commit a962ae7 (folders build/datasheet,
   build/datasheet-stability, build/datasheet-powerup, build/datasheet-load).
@@ -84,6 +88,9 @@ supervisor (its power-up hold in place); [P] on the supervisor design.
   signoff/tupref.toml powerup --corner tt,slow,fast --samples 0` (doc/runs/powerup.txt), whose
   10 ms and 100 ms ramps give 0 ms and 0 mV at every corner, and `signoff sim
   signoff/tupref.toml settle --corner tt,slow,fast --samples 0` (doc/runs/settle.txt).
+  [P] steps: that powerup deck rerun on commit 48c8bed at slow from copies of its run folders,
+  the 1 ms ramp with the largest step set to 1 and 0.5 µs (Gear) and 0.5 and 0.25 µs
+  (trapezoidal), the 1 µs ramp to 0.5 and 0.25 µs (trapezoidal) (doc/runs/powerup-step.txt).
 - [C] The CI run of commit fae67f1 (`.ci/run` in a fresh clone, signoff/tupref.toml).
 - [T] `make trim-seeds`, 200 seeds at tt (doc/runs/trim-seeds.txt).
 - [S] `make drift-seeds`, 30 seeds at each corner (doc/runs/drift-seeds.txt).
